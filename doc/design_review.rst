@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand arithmetic on the kit's model files. Each finding below was fixed in the plan before the first circuit was drawn. A second reading of the plan added case S1. The last column names the bench, test or pending row that covers each case. A figure given here names the run that made it and whether it comes from the model, the schematic or an extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Bottom-plate tracking lags the input by tau(VIN) times its slope. A gate whose time constant varies by 2.5 ns over the range gives HD2 near -54 dBc with a full-scale sine at 490 kHz.
+     - blocks model_sndr
+     - Sampling time constant 2 ns or less, varying by 0.5 ns or less over 0 to 1.2 V at every corner. Low-threshold transmission gates in sar_sample, widths scaled with each plate.
+     - The model's tracking term and a sampler time-constant bench are not built yet (pending row ``soatrim:spec:model_sndr``).
+   * - DR2
+     - The noise budget mixed input-referred and top-node terms and set the comparator at -40 C. Referred to the input at fast_hot the plan gave 56.3 dB at the median draw.
+     - blocks model_sndr
+     - Budget restated at the input and at fast_hot, comparator target 150 uV at 125 C, total about 510 uV (58.4 dB).
+     - Comparator .noise bench and the model, both pending (``soatrim:spec:model_sndr``).
+   * - DR3
+     - Full scale equal to VREF leaves no room for comparator offset, so a full-scale sine clips and the ends of the rail read as one code.
+     - blocks model_sndr and the range
+     - No Cd1. The MSB segment samples on 15 Cu and the 32 Cu LSB plate sits at VREF while tracking, so 0 to 1.2 V maps to codes 32 to 992.
+     - adc_dc range inputs at 0 V and 1.2 V (``code_at_zero``, ``code_at_full``, ``range_residual_lsb``).
+   * - DR4
+     - Cp3 is fixed in fF while Cu moves +18 % and -16 % with the cap corner, so a trim code held from typical leaves about 0.09 LSB for each Cu of non-MIM capacitance on the LSB node.
+     - blocks dac_trimmed_error at fast_hot
+     - Extracted Cp3 held to 1 Cu. Cd2's fixed part and the trim bank's mid-code capacitance built from Cu units.
+     - dac_trim held-code drift at slow_cold and fast_hot. The extracted check waits for the drawn DAC (pending).
+   * - DR5
+     - Bits drawn as single plates of different sizes lose their ratio at the cap corners through the MIM edge term, so the 63 to 64 carry is not monotonic at slow_cold.
+     - blocks trim_step
+     - Every trim bit made of identical trim units, each with its own identical switch.
+     - dac_trim ``trim_step_cu`` at every code and corner.
+   * - DR6
+     - 37 MHz is exactly 37 periods of a 1 us frame, so every conversion meets the ripple at one phase, and the figure depends on a delay left to chance.
+     - degrades ripple_shift
+     - adc_ripple sweeps the ripple delay and reports the worst shift. P-only coupling through the sampling gates is part of the budget.
+     - adc_ripple, every corner and mismatch draw.
+   * - DR7
+     - With N bottom plates tied straight to VSS, a 50 mV VDDA edge coupled through the input pair moves the P top node by about 24 mV and the N node by 9 mV.
+     - blocks ripple_shift
+     - N bottom plates held at VSS by dummy drivers of the P sizes, PMOS and NMOS on-resistance matched. comp_delay drives the comparator through the real arrays and drivers.
+     - comp_delay and adc_ripple.
+   * - DR8
+     - At ss, -40 C and 1.62 V a regular-threshold gate has no strong-inversion path near 0.8 V, about 190 times slower than at the rail.
+     - degrades conversion at slow_cold
+     - Low-threshold NMOS and PMOS gates in sar_sample, sized for 0.8 V at slow_cold with VDDA at 1.595 V.
+     - adc_dc range input at 0.8 V at every corner.
+   * - DR9
+     - The first EOC after reset published a code that was never converted, and a changed digit in a code file passed every file check.
+     - degrades the production trim
+     - DOUT and EOC held until the first complete frame after reset. The code file ends with a CRC-32 of its records.
+     - tests/test_trim.py (one changed digit, truncation, reordering); the logic reset test is pending (``soatrim:spec:logic_reset_unknown``).
+   * - DR10
+     - EOC was defined both as a code change and as a pulse every frame, so at a steady rail the first reading would never pulse again.
+     - cosmetic
+     - EOC pulses at every DOUT update.
+     - The logic bench, pending (``soatrim:spec:logic_bench_conversions``).
+   * - S1
+     - The ripple period is 27.0 ns, so four delays a quarter period apart place its edges at only two positions. An edge 5 ns before the sampling instant with a 2 ns decay reads 0.25 LSB where another delay reads up to 3 LSB.
+     - degrades ripple_shift
+     - adc_ripple first sweeps the delay over a whole ripple period in 1 ns steps with one conversion each, then runs the eight conversions at the four worst delays.
+     - adc_ripple (``sweep_worst_mv``, ``shift_lsb``).

@@ -1,0 +1,74 @@
+`timescale 1ns/1ps
+
+module sar_ctrl_reset_tb;
+
+    localparam real HALF_PERIOD = 38.4615;
+    localparam int OUTPUT_BITS = 33;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       comp = 1'bx;
+    logic       ts;
+    logic       sb;
+    logic [9:0] up_n;
+    logic [9:0] dn;
+    logic [9:0] dout;
+    logic       eoc;
+
+    sar_ctrl dut (.*);
+
+    always #(HALF_PERIOD) clk = ~clk;
+
+    int   seed = 99;
+    bit   checking = 1'b0;
+    logic [OUTPUT_BITS-1:0] unknown = '0;
+
+    function automatic bit all_plates_driven();
+        for (int i = 0; i < 10; i++)
+            if (up_n[i] !== dn[i])
+                return 1'b0;
+        return 1'b1;
+    endfunction
+
+    // the comparator is unknown except where the array is driven
+    always @(posedge clk)
+        comp <= all_plates_driven() ? ($random(seed) & 1) : 1'bx;
+
+    always @(posedge clk or negedge clk) begin
+        logic [OUTPUT_BITS-1:0] outputs;
+        outputs = {ts, sb, up_n, dn, dout, eoc};
+        if (checking)
+            for (int i = 0; i < OUTPUT_BITS; i++)
+                if (outputs[i] === 1'bx || outputs[i] === 1'bz)
+                    unknown[i] = 1'b1;
+    end
+
+    initial begin
+        int count;
+
+        #(5.0);
+        rst_n = 1'b0;
+        @(posedge clk or negedge clk);
+        checking = 1'b1;
+        repeat (4) @(negedge clk);
+
+        #(11.0);
+        rst_n = 1'b1;
+        repeat (13 * 5) @(negedge clk);
+
+        // reset again while clk is high, mid-frame
+        #(HALF_PERIOD + 3.0);
+        rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        #(2.0);
+        rst_n = 1'b1;
+        repeat (13 * 4) @(negedge clk);
+
+        count = 0;
+        for (int i = 0; i < OUTPUT_BITS; i++)
+            count += unknown[i];
+        $display("unknown_bits = %0d", count);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,358 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from soatrim.trim import (LSB, MSB_TRANSITIONS, CodeFile, CodeFileError, boundary_error,
+                          boundary_inputs, fit_two_point, ideal_code, pick_trim, read_code_file,
+                          residual, write_code_file)
+
+CASES = ROOT / "tests" / "cases"
+
+TRIM_SLOPE = -0.0615
+TRIM_ZERO = 64 + 0.5 / 0.0615
+
+
+def trim_error(trim_code):
+    return 0.5 + TRIM_SLOPE * (trim_code - 64)
+
+
+def convert(volts, error, shift=0.0, gain=1.0, msb_weights=(64.0, 128.0, 256.0, 512.0)):
+    position = gain * ideal_code(volts) + shift
+    lsb_width = (63 + error) / 63
+
+    def weight(code):
+        msb = sum(w for bit, w in enumerate(msb_weights) if code >> (6 + bit) & 1)
+        return msb + (code & 63) * lsb_width
+
+    # trial too high clears the bit
+    code = 0
+    for bit in range(9, -1, -1):
+        trial = code | 1 << bit
+        if weight(trial) - 0.5 <= position:
+            code = trial
+    return code
+
+
+def code_file(trim_code, inputs, **converter):
+    error = trim_error(trim_code)
+    return CodeFile(inputs=list(inputs), trim_code=trim_code,
+                    codes=[convert(v, error, **converter) for v in inputs])
+
+
+def fit_inputs(fraction):
+    start = fraction * 1.2
+    return [start + k * LSB / 8 for k in range(8)]
+
+
+def mean_unit_error(error, msb_weights):
+    unit = sum(msb_weights) / 15
+    return 64 * (63 + error) / unit - 63
+
+
+# example files
+
+def test_case_files_hold_the_ideal_converter():
+    first = read_code_file(CASES / "trim_first.codes")
+    second = read_code_file(CASES / "trim_second.codes")
+    assert (first.trim_code, second.trim_code) == (48, 80)
+    for case, shift in ((first, 0.2), (second, -0.15)):
+        expected = code_file(case.trim_code, boundary_inputs(), shift=shift)
+        assert case.inputs == pytest.approx(expected.inputs, abs=1e-7)
+        assert case.codes == expected.codes
+    for name, fraction in (("fit_low.codes", 0.05), ("fit_high.codes", 0.95)):
+        case = read_code_file(CASES / name)
+        assert case.inputs == pytest.approx(fit_inputs(fraction), abs=1e-7)
+        assert case.codes == [convert(v, 0.0, shift=2.3, gain=1.004) for v in fit_inputs(fraction)]
+
+
+def test_pick_trim_finds_known_code():
+    first = read_code_file(CASES / "trim_first.codes")
+    second = read_code_file(CASES / "trim_second.codes")
+    result = pick_trim(first, second)
+    assert result.error_first == pytest.approx(trim_error(48), abs=0.3)
+    assert result.error_second == pytest.approx(trim_error(80), abs=0.15)
+    assert result.slope == pytest.approx(TRIM_SLOPE, rel=0.25)
+    assert abs(result.code - TRIM_ZERO) <= 3
+    assert abs(result.predicted) <= 0.05
+
+
+def test_pick_trim_does_not_depend_on_file_order():
+    first = read_code_file(CASES / "trim_first.codes")
+    second = read_code_file(CASES / "trim_second.codes")
+    forward = pick_trim(first, second)
+    backward = pick_trim(second, first)
+    assert backward.code == forward.code
+    assert backward.error_first == forward.error_second
+    assert backward.error_second == forward.error_first
+    assert backward.slope == pytest.approx(forward.slope)
+
+
+def test_pick_trim_follows_an_inverted_trim():
+    # a bank that lowers the error with falling code must give the mirrored answer
+    inputs = boundary_inputs()
+    first = CodeFile(inputs, 48, [convert(v, trim_error(80)) for v in inputs])
+    second = CodeFile(inputs, 80, [convert(v, trim_error(48)) for v in inputs])
+    result = pick_trim(first, second)
+    assert result.slope == pytest.approx(-TRIM_SLOPE, rel=0.25)
+    assert abs(result.code - (128 - TRIM_ZERO)) <= 3
+
+
+@pytest.mark.parametrize("error, tolerance", [
+    (-1.5, 0.3), (-1.0, 0.3), (-0.7, 0.3), (-0.2, 0.15), (0.2, 0.15), (0.7, 0.3), (1.5, 0.3), (3.0, 0.3)])
+@pytest.mark.parametrize("shift", [-0.4, 0.0, 0.3])
+def test_boundary_error_known_answer(error, tolerance, shift):
+    inputs = boundary_inputs()
+    codes = [convert(v, error, shift=shift) for v in inputs]
+    assert boundary_error(CodeFile(inputs, 64, codes)) == pytest.approx(error, abs=tolerance)
+
+
+def test_boundary_error_uses_the_code_read():
+    # with a large offset the planned sides no longer match the codes read
+    inputs = boundary_inputs(offset=0.9 * LSB)
+    codes = [convert(v, 0.8) for v in inputs]
+    assert sum(c >= 512 for c in codes) > 8
+    assert boundary_error(CodeFile(inputs, 64, codes)) == pytest.approx(0.8, abs=0.2)
+
+
+def test_every_transition_measures_the_mean_unit():
+    # an MSB array with a heavy 8 Cu plate moves the mid-scale step alone
+    weights = (64.0 * 1.001, 128.0 * 0.9995, 256.0 * 0.999, 512.0 * 1.0012)
+    inputs = boundary_inputs(MSB_TRANSITIONS)
+    first = CodeFile(inputs, 48, [convert(v, trim_error(48), msb_weights=weights) for v in inputs])
+    second = CodeFile(inputs, 80, [convert(v, trim_error(80), msb_weights=weights) for v in inputs])
+    result = pick_trim(first, second, transition=MSB_TRANSITIONS)
+    assert result.error_first == pytest.approx(mean_unit_error(trim_error(48), weights), abs=0.06)
+    assert result.error_second == pytest.approx(mean_unit_error(trim_error(80), weights), abs=0.06)
+    assert abs(mean_unit_error(trim_error(result.code), weights)) <= 0.08
+
+    middle = boundary_inputs()
+    alone = CodeFile(middle, 48, [convert(v, trim_error(48), msb_weights=weights) for v in middle])
+    assert abs(boundary_error(alone) - mean_unit_error(trim_error(48), weights)) > 0.5
+
+
+def test_ideal_code_known_answer():
+    assert ideal_code(0.0) == pytest.approx(31.5)
+    assert ideal_code(0.000625) == pytest.approx(32.0)
+    assert ideal_code(0.6) == pytest.approx(511.5)
+    assert ideal_code(1.2) == pytest.approx(991.5)
+
+
+def test_boundary_inputs_straddle_the_transition():
+    inputs = boundary_inputs()
+    positions = np.array([ideal_code(v) for v in inputs])
+    below, above = positions[:8], positions[8:]
+    assert np.all(below < 511.5) and np.all(above > 511.5)
+    assert 511.5 - below.max() == pytest.approx(0.5625)
+    assert above.min() - 511.5 == pytest.approx(0.5625)
+    assert np.allclose(np.diff(below), 0.375) and np.allclose(np.diff(above), 0.375)
+    for side in (below, above):
+        assert sorted(np.round((side % 1) * 16).astype(int)) == [1, 3, 5, 7, 9, 11, 13, 15]
+    assert inputs[7] == pytest.approx(0.6 - 0.5625 * 0.00125)
+    assert inputs[8] == pytest.approx(0.6 + 0.5625 * 0.00125)
+    assert boundary_inputs(offset=0.001)[0] == pytest.approx(inputs[0] + 0.001)
+
+
+def test_transitions_must_be_msb_segment_transitions():
+    for transition in (500, 0, 1024, [512, 512], []):
+        with pytest.raises(ValueError):
+            boundary_inputs(transition)
+
+
+# fit
+
+def test_two_point_fit_known_answer():
+    low = read_code_file(CASES / "fit_low.codes")
+    high = read_code_file(CASES / "fit_high.codes")
+    gain, offset = fit_two_point(low, high)
+    assert gain == pytest.approx(1.004, abs=0.001)
+    assert offset == pytest.approx(2.3, abs=0.15)
+    assert fit_two_point(high, low) == pytest.approx((gain, offset))
+    for group in (low, high):
+        assert max(abs(r) for r in residual(group, gain, offset)) <= 0.6
+
+
+def test_residual_known_answer():
+    inputs = [0.3, 0.6]
+    assert residual(CodeFile(inputs, 0, [300, 511]), 1.0, 0.0) == pytest.approx([28.5, -0.5])
+    assert residual(CodeFile(inputs, 0, [300, 511]), 0.5, 10.0) == pytest.approx([154.25, 245.25])
+
+
+def test_residual_refuses_mismatched_lists():
+    with pytest.raises(ValueError):
+        residual(CodeFile([0.3, 0.6], 0, [300]), 1.0, 0.0)
+
+
+def test_two_point_fit_refuses_one_group():
+    low = read_code_file(CASES / "fit_low.codes")
+    with pytest.raises(ValueError):
+        fit_two_point(low, low)
+    with pytest.raises(CodeFileError):
+        fit_two_point(CodeFile([], 0, []), low)
+
+
+# refusals
+
+def test_round_trip(tmp_path):
+    original = code_file(17, boundary_inputs(), shift=0.1)
+    write_code_file(tmp_path / "a.codes", original)
+    assert read_code_file(tmp_path / "a.codes") == CodeFile(
+        [float(f"{v:.7f}") for v in original.inputs], 17, original.codes)
+
+
+def test_refuses_missing_file(tmp_path):
+    with pytest.raises(CodeFileError, match="no such code file"):
+        read_code_file(tmp_path / "absent.codes")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("trim_truncated.codes", "truncated"),
+    ("trim_reordered.codes", "reordered"),
+    ("trim_changed_digit.codes", "CRC mismatch"),
+])
+def test_refuses_bad_case_files(name, message):
+    with pytest.raises(CodeFileError, match=message):
+        read_code_file(CASES / name)
+
+
+def test_refuses_every_truncation(tmp_path):
+    text = (CASES / "trim_first.codes").read_text()
+    path = tmp_path / "cut.codes"
+    for length in range(len(text)):
+        path.write_text(text[:length])
+        with pytest.raises(CodeFileError):
+            read_code_file(path)
+
+
+def test_refuses_every_changed_digit(tmp_path):
+    text = (CASES / "trim_first.codes").read_text()
+    lines = text.split("\n")
+    path = tmp_path / "changed.codes"
+    changed = 0
+    # every digit, the plan's trim code included
+    for number, line in enumerate(lines):
+        for column, character in enumerate(line):
+            if not character.isdigit():
+                continue
+            for digit in "0123456789":
+                if digit == character:
+                    continue
+                edited = lines.copy()
+                edited[number] = line[:column] + digit + line[column + 1:]
+                path.write_text("\n".join(edited))
+                with pytest.raises(CodeFileError):
+                    read_code_file(path)
+                changed += 1
+    assert changed > 16 * 9 * 5
+
+
+def test_refuses_reordered_records(tmp_path):
+    lines = (CASES / "trim_first.codes").read_text().split("\n")
+    path = tmp_path / "swapped.codes"
+
+    swapped = lines.copy()
+    swapped[5], swapped[6] = swapped[6], swapped[5]
+    path.write_text("\n".join(swapped))
+    with pytest.raises(CodeFileError, match="reordered"):
+        read_code_file(path)
+
+    # renumbered after the swap, so only the plan shows it
+    renumbered = swapped.copy()
+    for position in (5, 6):
+        renumbered[position] = re.sub(r"^\d+", str(position - 3), renumbered[position])
+    path.write_text("\n".join(renumbered))
+    with pytest.raises(CodeFileError, match="reordered"):
+        read_code_file(path)
+
+
+def test_refuses_count_mismatch(tmp_path):
+    text = (CASES / "trim_first.codes").read_text()
+    path = tmp_path / "count.codes"
+    for old, new in (("plan trim=48 records=16", "plan trim=48 records=17"),
+                     ("plan trim=48 records=16", "plan trim=48 records=15"),
+                     ("end records=16", "end records=15")):
+        path.write_text(text.replace(old, new))
+        with pytest.raises(CodeFileError, match="count mismatch"):
+            read_code_file(path)
+
+
+def test_refuses_garbled_lines(tmp_path):
+    text = (CASES / "trim_first.codes").read_text()
+    path = tmp_path / "garbled.codes"
+    lines = text.split("\n")
+    for edited in (
+        text.replace("soatrim-codes 1", "soatrim-codes 2"),
+        "\n".join(lines[:4] + [""] + lines[4:]),
+        "\n".join(lines[:4] + [lines[4] + " 7"] + lines[5:]),
+        "\n".join(lines[:4] + [lines[4].rsplit(" ", 1)[0] + " 5x"] + lines[5:]),
+        text + "3 0.5 512\n",
+        "",
+    ):
+        path.write_text(edited)
+        with pytest.raises(CodeFileError):
+            read_code_file(path)
+
+
+def test_write_refuses_inconsistent_contents(tmp_path):
+    for bad in (CodeFile([0.1, 0.2], 10, [100]),
+                CodeFile([0.1], 128, [100]),
+                CodeFile([0.1], 10, [1024]),
+                CodeFile([], 10, [])):
+        with pytest.raises(CodeFileError):
+            write_code_file(tmp_path / "bad.codes", bad)
+
+
+def test_refuses_same_trim_code_twice():
+    first = read_code_file(CASES / "trim_first.codes")
+    with pytest.raises(CodeFileError, match="two different codes"):
+        pick_trim(first, first)
+
+
+def test_refuses_one_sided_data():
+    inputs = boundary_inputs()
+    below = [v - 4 * LSB for v in inputs]
+    with pytest.raises(ValueError, match="at least 3"):
+        boundary_error(CodeFile(below, 64, [convert(v, 0.0) for v in below]))
+    above = [v + 4 * LSB for v in inputs]
+    with pytest.raises(ValueError, match="at least 3"):
+        boundary_error(CodeFile(above, 64, [convert(v, 0.0) for v in above]))
+
+
+def test_refuses_codes_off_the_transition():
+    inputs = boundary_inputs()
+    codes = [convert(v, 0.0) for v in inputs]
+    codes[3] = 100
+    with pytest.raises(CodeFileError, match="farther"):
+        boundary_error(CodeFile(inputs, 64, codes))
+    codes[3] = 516
+    with pytest.raises(CodeFileError, match="off a line"):
+        boundary_error(CodeFile(inputs, 64, codes))
+
+
+# command line
+
+def run_command(*arguments):
+    return subprocess.run([sys.executable, "-m", "soatrim.trim", *arguments], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_command_prints_trim_code():
+    result = run_command("pick", str(CASES / "trim_first.codes"), str(CASES / "trim_second.codes"))
+    assert result.returncode == 0, result.stderr
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    assert abs(int(figures["trim_code"]) - TRIM_ZERO) <= 3
+    assert float(figures["error_first_lsb"]) == pytest.approx(trim_error(48), abs=0.15)
+    assert float(figures["error_second_lsb"]) == pytest.approx(trim_error(80), abs=0.15)
+
+
+def test_command_refuses_bad_file():
+    result = run_command("pick", str(CASES / "trim_first.codes"), str(CASES / "trim_changed_digit.codes"))
+    assert result.returncode != 0
+    assert "CRC mismatch" in result.stderr
+    assert "trim_code" not in result.stdout
