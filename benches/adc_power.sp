@@ -59,6 +59,5 @@ cl0 DOUT0 0 10f
 .control
 set num_threads=1
 save i(vsupa) i(vrefs) i(vsupd)
-run
 .endc
 .end

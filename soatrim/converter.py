@@ -50,12 +50,12 @@ def supply_sources(ripple):
     return "\n".join(lines)
 
 
-def deck(inputs, trim_code, folder, ripple=None, table="codes.txt", probes=()):
+def deck(inputs, trim_code, folder, name, ripple=None, table="codes.txt", probes=()):
     """probes: (name, expression, seconds) triples, each measured once and printed as name = value."""
     stop = FIRST_FALL + 13 * len(inputs) * PERIOD + 2 * PERIOD
     saved = [f"v({name})" for name in OUTPUTS] + sorted({node for _, expression, _ in probes for node in _nodes(expression)})
     measures = "\n".join(f"meas tran {name} find {expression} at={seconds:.6e}" for name, expression, seconds in probes)
-    top = spice.top_level(folder)
+    top = spice.top_level(folder, name)
     return f"""
 .include {spice.STANDARD_CELLS}
 .include {top}
@@ -104,7 +104,7 @@ def convert(inputs, trim_code, folder, name, header=None, ripple=None, supply=No
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     table = f"{name}.codes.txt"
-    log = spice.run(deck(inputs, trim_code, folder, ripple, table, probes), folder, name, header)
+    log = spice.run(deck(inputs, trim_code, folder, name, ripple, table, probes), folder, name, header)
     supply = supply if supply is not None else float(spice.setting("SIGNOFF_VDD"))
     codes = spice.read_codes(spice.read_table(folder / table), supply)
     if len(codes) != len(inputs):

@@ -77,19 +77,19 @@ def typical_header(folder):
     return path
 
 
-def top_level(folder):
-    """spice/sar_adc.spice with the controller's compiled model linked into the run folder.
+def top_level(folder, name):
+    """spice/sar_adc.spice for run name, with the controller's compiled model linked into the run folder.
 
-    ngspice lowers the case of sim_args, so the model is reached through a short link.
+    ngspice lowers the case of sim_args, so the model is reached through a lower-case link of the run's own.
     """
     if not CONTROLLER.is_file():
         raise SimulationError(f"{CONTROLLER} is missing: run make first")
-    link = Path(folder) / "sar_ctrl.vvp"
+    link = Path(folder) / f"{name.lower()}.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(CONTROLLER)
     text = (ROOT / "spice/sar_adc.spice").read_text()
-    text = re.sub(r"\$ROOT/build/rtl/sar_ctrl\.vvp|\$\{ROOT\}/build/rtl/sar_ctrl\.vvp", "./sar_ctrl.vvp", text)
-    path = Path(folder) / "sar_adc.spice"
+    text = re.sub(r"\$ROOT/build/rtl/sar_ctrl\.vvp|\$\{ROOT\}/build/rtl/sar_ctrl\.vvp", f"./{link.name}", text)
+    path = Path(folder) / f"{name}.sar_adc.spice"
     path.write_text(text)
     return path
 

@@ -11,7 +11,7 @@ xcomp topp topn clkb comp VDDA VSS sar_comp
 
 * clock and comparator boundary
 xclk CLK VSS VSS VDDD VDDD clkb sky130_fd_sc_hd__clkbuf_2
-xcompbuf comp VSS VSS VDDD VDDD compd sky130_fd_sc_hd__buf_2
+xcompbuf comp VSS VSS VDDD VDDD compd sky130_fd_sc_hd__buf_1
 aclkin [clkb compd RST_N] [d_clk d_comp d_rst_n] sar_adc_in
 
 * controller
@@ -23,44 +23,32 @@ aout [d_ts d_sb d_upn9 d_upn8 d_upn7 d_upn6 d_upn5 d_upn4 d_upn3 d_upn2 d_upn1 d
 + d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_eoc]
 + [l_ts l_sb l_upn9 l_upn8 l_upn7 l_upn6 l_upn5 l_upn4 l_upn3 l_upn2 l_upn1 l_upn0
 + l_dn9 l_dn8 l_dn7 l_dn6 l_dn5 l_dn4 l_dn3 l_dn2 l_dn1 l_dn0
-+ l_dout9 l_dout8 l_dout7 l_dout6 l_dout5 l_dout4 l_dout3 l_dout2 l_dout1 l_dout0 l_eoc] sar_adc_out
++ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 EOC] sar_adc_out
 
 * kit cells between the controller and the blocks
-xbts l_ts VSS VSS VDDD VDDD ts sky130_fd_sc_hd__buf_2
-xbsb l_sb VSS VSS VDDD VDDD sb sky130_fd_sc_hd__buf_2
-xbu9 l_upn9 VSS VSS VDDD VDDD upn9 sky130_fd_sc_hd__buf_2
-xbu8 l_upn8 VSS VSS VDDD VDDD upn8 sky130_fd_sc_hd__buf_2
-xbu7 l_upn7 VSS VSS VDDD VDDD upn7 sky130_fd_sc_hd__buf_2
-xbu6 l_upn6 VSS VSS VDDD VDDD upn6 sky130_fd_sc_hd__buf_2
-xbu5 l_upn5 VSS VSS VDDD VDDD upn5 sky130_fd_sc_hd__buf_2
-xbu4 l_upn4 VSS VSS VDDD VDDD upn4 sky130_fd_sc_hd__buf_2
-xbu3 l_upn3 VSS VSS VDDD VDDD upn3 sky130_fd_sc_hd__buf_2
-xbu2 l_upn2 VSS VSS VDDD VDDD upn2 sky130_fd_sc_hd__buf_2
-xbu1 l_upn1 VSS VSS VDDD VDDD upn1 sky130_fd_sc_hd__buf_2
-xbu0 l_upn0 VSS VSS VDDD VDDD upn0 sky130_fd_sc_hd__buf_2
-xbd9 l_dn9 VSS VSS VDDD VDDD dn9 sky130_fd_sc_hd__buf_2
-xbd8 l_dn8 VSS VSS VDDD VDDD dn8 sky130_fd_sc_hd__buf_2
-xbd7 l_dn7 VSS VSS VDDD VDDD dn7 sky130_fd_sc_hd__buf_2
-xbd6 l_dn6 VSS VSS VDDD VDDD dn6 sky130_fd_sc_hd__buf_2
-xbd5 l_dn5 VSS VSS VDDD VDDD dn5 sky130_fd_sc_hd__buf_2
-xbd4 l_dn4 VSS VSS VDDD VDDD dn4 sky130_fd_sc_hd__buf_2
-xbd3 l_dn3 VSS VSS VDDD VDDD dn3 sky130_fd_sc_hd__buf_2
-xbd2 l_dn2 VSS VSS VDDD VDDD dn2 sky130_fd_sc_hd__buf_2
-xbd1 l_dn1 VSS VSS VDDD VDDD dn1 sky130_fd_sc_hd__buf_2
-xbd0 l_dn0 VSS VSS VDDD VDDD dn0 sky130_fd_sc_hd__buf_2
-
-* output pins
-xo9 l_dout9 VSS VSS VDDD VDDD DOUT9 sky130_fd_sc_hd__buf_1
-xo8 l_dout8 VSS VSS VDDD VDDD DOUT8 sky130_fd_sc_hd__buf_1
-xo7 l_dout7 VSS VSS VDDD VDDD DOUT7 sky130_fd_sc_hd__buf_1
-xo6 l_dout6 VSS VSS VDDD VDDD DOUT6 sky130_fd_sc_hd__buf_1
-xo5 l_dout5 VSS VSS VDDD VDDD DOUT5 sky130_fd_sc_hd__buf_1
-xo4 l_dout4 VSS VSS VDDD VDDD DOUT4 sky130_fd_sc_hd__buf_1
-xo3 l_dout3 VSS VSS VDDD VDDD DOUT3 sky130_fd_sc_hd__buf_1
-xo2 l_dout2 VSS VSS VDDD VDDD DOUT2 sky130_fd_sc_hd__buf_1
-xo1 l_dout1 VSS VSS VDDD VDDD DOUT1 sky130_fd_sc_hd__buf_1
-xo0 l_dout0 VSS VSS VDDD VDDD DOUT0 sky130_fd_sc_hd__buf_1
-xoeoc l_eoc VSS VSS VDDD VDDD EOC sky130_fd_sc_hd__buf_1
+* DOUT and EOC leave the macro straight from the controller's flops, so only the lines into blocks get cells
+xbts l_ts VSS VSS VDDD VDDD ts sky130_fd_sc_hd__buf_1
+xbsb l_sb VSS VSS VDDD VDDD sb sky130_fd_sc_hd__buf_1
+xbu9 l_upn9 VSS VSS VDDD VDDD upn9 sky130_fd_sc_hd__buf_1
+xbu8 l_upn8 VSS VSS VDDD VDDD upn8 sky130_fd_sc_hd__buf_1
+xbu7 l_upn7 VSS VSS VDDD VDDD upn7 sky130_fd_sc_hd__buf_1
+xbu6 l_upn6 VSS VSS VDDD VDDD upn6 sky130_fd_sc_hd__buf_1
+xbu5 l_upn5 VSS VSS VDDD VDDD upn5 sky130_fd_sc_hd__buf_1
+xbu4 l_upn4 VSS VSS VDDD VDDD upn4 sky130_fd_sc_hd__buf_1
+xbu3 l_upn3 VSS VSS VDDD VDDD upn3 sky130_fd_sc_hd__buf_1
+xbu2 l_upn2 VSS VSS VDDD VDDD upn2 sky130_fd_sc_hd__buf_1
+xbu1 l_upn1 VSS VSS VDDD VDDD upn1 sky130_fd_sc_hd__buf_1
+xbu0 l_upn0 VSS VSS VDDD VDDD upn0 sky130_fd_sc_hd__buf_1
+xbd9 l_dn9 VSS VSS VDDD VDDD dn9 sky130_fd_sc_hd__buf_1
+xbd8 l_dn8 VSS VSS VDDD VDDD dn8 sky130_fd_sc_hd__buf_1
+xbd7 l_dn7 VSS VSS VDDD VDDD dn7 sky130_fd_sc_hd__buf_1
+xbd6 l_dn6 VSS VSS VDDD VDDD dn6 sky130_fd_sc_hd__buf_1
+xbd5 l_dn5 VSS VSS VDDD VDDD dn5 sky130_fd_sc_hd__buf_1
+xbd4 l_dn4 VSS VSS VDDD VDDD dn4 sky130_fd_sc_hd__buf_1
+xbd3 l_dn3 VSS VSS VDDD VDDD dn3 sky130_fd_sc_hd__buf_1
+xbd2 l_dn2 VSS VSS VDDD VDDD dn2 sky130_fd_sc_hd__buf_1
+xbd1 l_dn1 VSS VSS VDDD VDDD dn1 sky130_fd_sc_hd__buf_1
+xbd0 l_dn0 VSS VSS VDDD VDDD dn0 sky130_fd_sc_hd__buf_1
 
 * wire-load estimates
 cw_clkb clkb VSS 20f
@@ -90,6 +78,6 @@ cw_dn0 dn0 VSS 10f
 .ends sar_adc
 
 * the bridges stand where the controller's model meets the kit cells; the cells give the real edges
-.model sar_adc_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
-.model sar_adc_out dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=0.3n t_fall=0.3n input_load=1e-15)
+.model sar_adc_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model sar_adc_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n input_load=1e-15)
 .model sar_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]
