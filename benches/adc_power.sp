@@ -20,6 +20,9 @@ vins vin_src 0 0.6
 rins vin_src VIN 50
 vclk clk_src 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_src CLK 50
+* the top plates and LSB nodes start at VCM, where the reset before the run leaves them
+.ic v(xadc.topp)={vref/2} v(xadc.topn)={vref/2} v(xadc.xdac.lsbp)={vref/2} v(xadc.xdac.lsbn)={vref/2}
+
 * reset edge at 3 ns, since d_cosim gives no edge at time 0
 vrst RST_N 0 pwl(0 {vdd} 2n {vdd} 3n 0 {0.75*period} 0 {0.75*period+1n} {vdd})
 vtrim6 TRIM6 0 {vdd}

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -54,7 +55,10 @@ def deck(inputs, trim_code, folder, name, ripple=None, table="codes.txt", probes
     """probes: (name, expression, seconds) triples, each measured once and printed as name = value."""
     stop = FIRST_FALL + 13 * len(inputs) * PERIOD + 2 * PERIOD
     saved = [f"v({name})" for name in OUTPUTS] + sorted({node for _, expression, _ in probes for node in _nodes(expression)})
-    measures = "\n".join(f"meas tran {name} find {expression} at={seconds:.6e}" for name, expression, seconds in probes)
+    expressions = list(dict.fromkeys(expression for _, expression, _ in probes))
+    measures = "\n".join([f"let probe{index} = {expression}" for index, expression in enumerate(expressions)] +
+                          [f"meas tran {name} find probe{expressions.index(expression)} at={seconds:.6e}"
+                           for name, expression, seconds in probes])
     top = spice.top_level(folder, name)
     return f"""
 .include {spice.STANDARD_CELLS}
@@ -70,6 +74,9 @@ vins vin_src 0 pwl({input_wave(inputs)})
 rins vin_src VIN 50
 vclk clk_src 0 pulse(0 {{vdd}} {PERIOD / 2:.6e} 0.5n 0.5n {PERIOD / 2 - 0.5e-9:.6e} {PERIOD:.6e})
 rclk clk_src CLK 50
+* the top plates and LSB nodes start at VCM, where the reset before the run leaves them
+.ic v(xadc.topp)={{vref/2}} v(xadc.topn)={{vref/2}} v(xadc.xdac.lsbp)={{vref/2}} v(xadc.xdac.lsbn)={{vref/2}}
+
 * RST_N starts high and falls at 3 ns: d_cosim gives the controller no edge at time 0, so a reset held from time 0 would never reach it
 vrst RST_N 0 pwl(0 {{vdd}} 2n {{vdd}} 3n 0 {0.75 * PERIOD:.6e} 0 {0.75 * PERIOD + 1e-9:.6e} {{vdd}})
 {trim_sources(trim_code)}
@@ -92,8 +99,7 @@ wrdata {table} {" ".join(f"v({name})" for name in OUTPUTS)}
 
 
 def _nodes(expression):
-    inside = expression[expression.index("(") + 1:expression.rindex(")")]
-    return [f"v({node.strip()})" for node in inside.split(",")]
+    return re.findall(r"v\([\w.]+\)", expression)
 
 
 def convert(inputs, trim_code, folder, name, header=None, ripple=None, supply=None, probes=()):

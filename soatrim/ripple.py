@@ -5,7 +5,7 @@ DECISIONS = range(4, 14)
 
 def decision_probes(before=1e-9):
     """TOPP - TOPN just before each decision of the first frame (rises 4 to 13 after its fall 0)."""
-    return [(f"decision{edge}", "v(xadc.topp,xadc.topn)", FIRST_FALL + (edge - 0.5) * PERIOD - before) for edge in DECISIONS]
+    return [(f"decision{edge}", "v(xadc.topp)-v(xadc.topn)", FIRST_FALL + (edge - 0.5) * PERIOD - before) for edge in DECISIONS]
 
 
 def disturbance(clean, rippled):

@@ -1,0 +1,98 @@
+.subckt sar_comp INP INN CLK OUT VDDA VSS
+
+* preamp control
+* idle is high while CLK is low and again once the latch has decided, so the preamp stops and is
+* cleared early. This halves its charge and leaves the preamp still at the falling edge, when the
+* top plates are sampled. idle rises three gate delays after a latch node crosses its buffer
+* threshold, which lets the latch finish before the preamp outputs fall.
+xm1 idle CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 idle busy VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 idle CLK n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 n1 busy VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 n2 lpb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6 busy lnb n2 VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7 busy lpb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm8 busy lnb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* preamp tail, 2/0.15 sets the pair current for 6 ns at slow_cold
+xm9 tail idle VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+* low threshold because a regular pmos needs about 1.14 V of gate drive at ss and -40 C, more
+* than the 1.02 V that a 0.6 V input leaves at 1.62 V
+* four 12/0.4 units a side for an offset sigma near 3.5 mV
+xm10 dp INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm11 dp INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm12 dp INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm13 dp INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm14 dn INN tail VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm15 dn INN tail VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm16 dn INN tail VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm17 dn INN tail VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* integration capacitors, about 170 fF each for the noise target at fast_hot
+xc1 dp VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xc2 dn VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+
+* preamp reset, 2/0.15 clears the integration capacitor in well under 1 ns
+xm18 dp idle VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm19 dn idle VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* latch inputs, 0.3 um long so their offset over the preamp gain stays near 1 mV
+xm20 ap dp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm21 an dn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* regenerative pair, small to keep the latch nodes light
+xm22 lp ln ap VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm23 ln lp an VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm24 lp ln VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm25 ln lp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* latch reset, minimum size
+xm26 lp CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm27 ln CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* latch buffers
+* the sr latch loads its inputs differently in each state, which gave a systematic offset of
+* more than 1 mV when it hung on the latch nodes directly; the buffers present one fixed load
+xm28 lpb lp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm29 lpb lp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm30 lnb ln VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm31 lnb ln VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm32 reset_n lpb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm33 reset_n lpb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm34 set_n lnb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm35 set_n lnb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* nand sr latch, minimum size
+xm36 q set_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm37 q qb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm38 q set_n n3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm39 n3 qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm40 qb reset_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm41 qb q VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm42 qb reset_n n4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm43 n4 q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output buffer, 1 and 2 um for a kit cell input and its wire
+xm44 OUT qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm45 OUT qb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire-load estimates
+cw_idle idle VSS 2f
+cw_busy busy VSS 1f
+cw_tail tail VSS 3f
+cw_dp dp VSS 2f
+cw_dn dn VSS 2f
+cw_ap ap VSS 0.5f
+cw_an an VSS 0.5f
+cw_lp lp VSS 1f
+cw_ln ln VSS 1f
+cw_lpb lpb VSS 1f
+cw_lnb lnb VSS 1f
+cw_reset_n reset_n VSS 1f
+cw_set_n set_n VSS 1f
+cw_q q VSS 1f
+cw_qb qb VSS 1f
+cw_out OUT VSS 2f
+.ends
