@@ -72,6 +72,9 @@ end
 let fstop = 1/(2*(tend - tstart))
 let vmid = ramp_end/2
 set fstop_hz = "$&fstop"
+* the sweep starts five decades below 1/(2 T), so its last point lands exactly there
+let fstart = fstop/1e5
+set fstart_hz = "$&fstart"
 print integration_ns ramp_end
 
 * noise at the middle of the ramp with the tail on
@@ -90,7 +93,7 @@ if preamp_p_ua lt 1 or preamp_n_ua lt 1 or tail_gate gt 0.1
   echo "comp_noise error: the preamp is not conducting in the noise run"
   quit 1
 end
-noise v(noise_out) vinp dec 50 1k $fstop_hz
+noise v(noise_out) vinp dec 50 $fstart_hz $fstop_hz
 setplot noise2
 let noise_uv = 1e9
 let noise_uv = inoise_total*1e6

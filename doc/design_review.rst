@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Bottom-plate tracking lags the input by tau(VIN) times its slope. A gate whose time constant varies by 2.5 ns over the range gives HD2 near -54 dBc with a full-scale sine at 490 kHz.
      - blocks model_sndr
      - Sampling time constant 2 ns or less, varying by 0.5 ns or less over 0 to 1.2 V at every corner. Low-threshold transmission gates in sar_sample, widths scaled with each plate.
-     - The model's tracking term and a sampler time-constant bench are not built yet (pending row ``soatrim:spec:model_sndr``).
+     - sample_tau, rows ``sample_tau_max`` and ``sample_tau_spread`` at every corner (steps onto 0, 0.4, 0.8 and 1.2 V). The model's tracking term waits for the model (``soatrim:spec:model_sndr``, pending).
    * - DR2
      - The noise budget mixed input-referred and top-node terms and set the comparator at -40 C. Referred to the input at fast_hot the plan gave 56.3 dB at the median draw.
      - blocks model_sndr
      - Budget restated at the input and at fast_hot, comparator target 150 uV at 125 C, total about 510 uV (58.4 dB).
-     - Comparator .noise bench and the model, both pending (``soatrim:spec:model_sndr``).
+     - comp_noise at every corner (printed). The model that sums the budget is pending (``soatrim:spec:model_sndr``).
    * - DR3
      - Full scale equal to VREF leaves no room for comparator offset, so a full-scale sine clips and the ends of the rail read as one code.
      - blocks model_sndr and the range

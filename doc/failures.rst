@@ -7,3 +7,23 @@ Controller outputs stuck unknown in ngspice
 -------------------------------------------
 
 The first transistor-level conversion gave no EOC pulse, and every controller output stayed at the bridge's low level. The controller's reset synchroniser is asynchronous in assertion, and d_cosim starts the Icarus model with RST_N already low, so no falling edge ever reached the synchroniser and its flops stayed unknown. Every bench now starts RST_N high and pulls it low at 3 ns, as a power-on reset would, before releasing it. The controller itself was not changed.
+
+Top plates pulled VCM down at start-up
+--------------------------------------
+
+The first conversions of every bench were off by several codes. The operating point found the top plates and LSB nodes near ground, because the controller's outputs are unknown until its first event and the reset switches were open. At the first reset the 6.5 pF of top plates and LSB nodes shared charge with the 8.1 pF VCM decoupling, which pulled VCM to 0.21 V, and the 2.4 Mohm divider needs about 9 us to restore it. The converter benches now start the top plates and LSB nodes at VREF/2, as the reset before a run leaves them. A real power-up needs the same 9 us before the first conversion is valid, so that time belongs in the datasheet.
+
+Comparator hysteresis in the converter
+--------------------------------------
+
+Inside the running converter the comparator decided against the residue by up to 2 mV, and it leaned away from the sign of its previous decisions. comp_delay, which strobes once after one opposite decision, did not show it. The sources of the latch pair (ap, an) were left at whatever the last decision pulled them to. They are now precharged to VDDA while CLK is low.
+
+Trim estimate at one transition
+-------------------------------
+
+In the mismatch run of dac_trim, half of the ten draws ended above 0.25 LSB after trim, although the untrimmed error of the same draws was within 0.12 LSB. The production procedure estimated the boundary error at the mid-scale transition alone, so the mismatch of the single 8 Cu capacitor at that transition was trimmed into Cd2. dac_trim now builds its tester's codes at all fifteen MSB-segment transitions, which averages that mismatch out (0.003 to 0.049 LSB after trim over the ten draws). adc_dc still uses the mid-scale transition alone, because every transition there costs 32 transistor-level conversions.
+
+Code file CRC left the plan open
+--------------------------------
+
+A changed digit in the trim code of a code file's plan line passed every check, because the CRC-32 covered the records only. The CRC now covers the plan lines and the records, and the test of changed digits edits every digit of the file.

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from soatrim import spice  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-KELVIN = 300.15
+TEMPERATURE = 300.15
 SUPPLY = 1.8
 DECISION = re.compile(r"^\s*decision_\w*ns\s*=", re.MULTILINE)
 
@@ -55,23 +55,25 @@ def assemble(bench, comparator, folder):
 
 
 def simulate(bench, comparators, folder):
-    """Run the bench once for each named stand-in, two ngspice processes at once; return code and log of each."""
-    runs = {}
-    for name, comparator in comparators.items():
-        assemble(bench, comparator, folder / name)
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder / name))
-        with open(folder / name / "run.log", "w") as stream:
-            runs[name] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder / name, stdout=stream,
-                                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
-        if len(runs) % 2 == 0:
-            for process in runs.values():
-                process.wait()
-    return {name: (process.wait(), (folder / name / "run.log").read_text(errors="replace"))
-            for name, process in runs.items()}
+    """Run the bench once for each named stand-in, two runs at a time, and return each exit code and log."""
+    names = list(comparators)
+    results = {}
+    for first in range(0, len(names), 2):
+        running = {}
+        for name in names[first:first + 2]:
+            assemble(bench, comparators[name], folder / name)
+            environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder / name))
+            with open(folder / name / "run.log", "w") as stream:
+                running[name] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder / name, stdout=stream,
+                                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+        for name, process in running.items():
+            results[name] = (process.wait(), (folder / name / "run.log").read_text(errors="replace"))
+    return results
 
 
 def finished(code, log):
-    assert code == 0, log[-2000:]
+    complaints = [line for line in log.splitlines() if "error" in line.lower()]
+    assert code == 0, "\n".join(complaints) or log[-1000:]
     assert not spice.ERROR.search(log), spice.ERROR.search(log).group(0)
     assert not spice.FAILED_MEASURE.search(log)
 
@@ -83,12 +85,12 @@ def refused(code, log, message):
 
 
 # comp_delay stand-ins
-# the preamp is always on, so the clocked latch kicks back little onto the floating top plates
 
 DELAY_STANDIN = """\
 .subckt sar_comp INP INN CLK OUT VDDA VSS
 
 * preamp
+* always on, so that the clocked latch kicks back little onto the floating top plates
 xm1 bias bias VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rbias bias VSS 10k
 xm2 tail bias VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -168,23 +170,22 @@ def test_delay_is_the_slower_polarity_in_either_order(tmp_path):
 def test_wrong_stuck_or_slow_comparator_gives_no_delay(tmp_path, first, second):
     # the slow one crosses half supply 42 ns after its strobe, later than the 38 ns that CLK is high
     faulty = {"inverted": (delay_standin(inverted=True), 4), "stuck_low": (delay_standin(stuck="VSS"), 2),
-              "stuck_high": (delay_standin(stuck="VDDA"), 2), "too_slow": (delay_standin(300e3, 300e3), None)}
+              "stuck_high": (delay_standin(stuck="VDDA"), 2), "too_slow": (delay_standin(300e3, 300e3), 2)}
     runs = simulate("comp_delay", {name: faulty[name][0] for name in (first, second)}, tmp_path)
     for name, (code, log) in runs.items():
         refused(code, log, "comp_delay error: a strobe decided the wrong way")
-        wrong = spice.measured(log, ["wrong_decisions"])["wrong_decisions"]
-        assert wrong == faulty[name][1] if faulty[name][1] else wrong >= 1
+        assert spice.measured(log, ["wrong_decisions"])["wrong_decisions"] == faulty[name][1]
 
 
 # comp_noise stand-ins
-# each preamp side is a resistor into a capacitor, cleared while CLK is low, and the latch
-# nodes follow one side, so the deck finds an exponential ramp and a white input noise of 4kTR
+# each preamp side is a resistor into a capacitor that is cleared while CLK is low, and the latch
+# nodes follow one side. The deck then sees an exponential ramp and a white input noise of 4kTR.
 
 RESISTOR = 100e3
 CAPACITOR = 124e-15
-SOURCE = 50
-HOLD = 1
-PLUS, MINUS = 0.6005, 0.5995
+SOURCE_RESISTOR = 50
+HOLD_RESISTOR = 1
+INPUT_PLUS, INPUT_MINUS = 0.6005, 0.5995
 
 NOISE_STANDIN = """\
 .subckt sar_comp INP INN CLK OUT VDDA VSS
@@ -202,29 +203,30 @@ rout OUT VSS 10k
 """
 
 
-def noise_standin(lp="dp", ln="VSS", farad=CAPACITOR, nodes=("dp", "dn")):
+def noise_standin(decides_on="lp", farad=CAPACITOR, nodes=("dp", "dn")):
     dp, dn = nodes
+    lp, ln = (dp if decides_on == "lp" else "VSS"), (dp if decides_on == "ln" else "VSS")
     return NOISE_STANDIN.format(dp=dp, dn=dn, lp=lp, ln=ln, ohm=RESISTOR, farad=farad)
 
 
 def expected_noise():
     """Integration time, ramp end and preamp currents of the resistor stand-in, in closed form."""
-    middle = (PLUS + MINUS) / 2
+    middle = (INPUT_PLUS + INPUT_MINUS) / 2
     threshold = 0.1 * SUPPLY
-    tau = (RESISTOR + SOURCE) * CAPACITOR
+    tau = (RESISTOR + SOURCE_RESISTOR) * CAPACITOR
     start = tau * math.log(middle / (middle - 0.02))
-    end = tau * math.log(PLUS / (PLUS - threshold))
-    ramp_end = middle * threshold / PLUS
+    end = tau * math.log(INPUT_PLUS / (INPUT_PLUS - threshold))
+    ramp_end = middle * threshold / INPUT_PLUS
     held = ramp_end / 2
     return {"integration_ns": (end - start) * 1e9, "ramp_end": ramp_end,
-            "preamp_p_ua": (PLUS - held) / (RESISTOR + SOURCE + HOLD) * 1e6,
-            "preamp_n_ua": (MINUS - held) / (RESISTOR + SOURCE + HOLD) * 1e6}
+            "preamp_p_ua": (INPUT_PLUS - held) / (RESISTOR + SOURCE_RESISTOR + HOLD_RESISTOR) * 1e6,
+            "preamp_n_ua": (INPUT_MINUS - held) / (RESISTOR + SOURCE_RESISTOR + HOLD_RESISTOR) * 1e6}
 
 
 def resistor_noise_uv(integration_ns):
-    """Input noise of both sides, 4kT each for the resistor, the source and the hold, from 1 kHz to 1/(2 T)."""
-    density = 2 * 4 * BOLTZMANN * KELVIN * (RESISTOR + SOURCE + HOLD)
-    return math.sqrt(density * (1 / (2 * integration_ns * 1e-9) - 1e3)) * 1e6
+    """Input noise of both sides, 4kT each for the resistor, the source and the hold, from five decades below 1/(2 T) up to it."""
+    density = 2 * 4 * BOLTZMANN * TEMPERATURE * (RESISTOR + SOURCE_RESISTOR + HOLD_RESISTOR)
+    return math.sqrt(density * (1 - 1e-5) / (2 * integration_ns * 1e-9)) * 1e6
 
 
 NAMES = ["integration_ns", "ramp_end", "preamp_p_ua", "preamp_n_ua", "tail_gate", "noise_uv"]
@@ -233,7 +235,7 @@ NAMES = ["integration_ns", "ramp_end", "preamp_p_ua", "preamp_n_ua", "tail_gate"
 @pytest.fixture(scope="module")
 def resistor_runs(tmp_path_factory):
     # the latch decision is read as abs(lp - ln), so it is made on each side in turn
-    standins = {"decides_on_lp": noise_standin(lp="dp", ln="VSS"), "decides_on_ln": noise_standin(lp="VSS", ln="dp")}
+    standins = {"decides_on_lp": noise_standin("lp"), "decides_on_ln": noise_standin("ln")}
     runs = simulate("comp_noise", standins, tmp_path_factory.mktemp("comp_noise"))
     for code, log in runs.values():
         finished(code, log)
@@ -249,21 +251,19 @@ def test_noise_bench_finds_the_integration_and_hold_point(resistor_runs):
         assert found["preamp_p_ua"] == pytest.approx(expected["preamp_p_ua"], rel=1e-3)
         assert found["preamp_n_ua"] == pytest.approx(expected["preamp_n_ua"], rel=1e-3)
         assert found["tail_gate"] < 0.01
-        # the band allows for the sweep's last point below 1/(2 T), which test_noise_total_is_4ktr_up_to_half_over_t holds to
+        # the sweep ends on its last point below 1/(2 T), so this allows 3 % and the next test holds it to 0.5 %
         assert found["noise_uv"] == pytest.approx(resistor_noise_uv(found["integration_ns"]), rel=0.03)
     first, second = resistor_runs.values()
     assert first == pytest.approx(second, rel=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="the noise sweep stops at its last 50-a-decade point below 1/(2 T), so the total "
-                                       "misses up to 4.6 % of the noise power (2.3 % in rms) and reads low")
 def test_noise_total_is_4ktr_up_to_half_over_t(resistor_runs):
     for found in resistor_runs.values():
         assert found["noise_uv"] == pytest.approx(resistor_noise_uv(found["integration_ns"]), rel=5e-3)
 
 
 @pytest.mark.parametrize("comparator, message", [
-    (noise_standin(lp="VSS", ln="VSS"), "comp_noise error: the preamp ramp or the latch decision was not found"),
+    (noise_standin(decides_on=None), "comp_noise error: the preamp ramp or the latch decision was not found"),
     (noise_standin(nodes=("pa", "na")), "comp_noise error: the preamp ramp or the latch decision was not found"),
     (noise_standin(farad=700e-15), "comp_noise error: the integration time is out of range"),
 ], ids=["latch_never_decides", "preamp_nodes_missing", "integration_too_long"])
