@@ -7,7 +7,7 @@ adc_power: average analog and reference current over four frames
 .include ../spice/sar_adc.spice
 .param vdd=1.8 vref=1.2
 .param period={1u/13}
-.option klu
+.option klu reltol=1e-4
 
 * bench sources
 vsupa vdda_src 0 {vdd}

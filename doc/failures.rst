@@ -13,10 +13,10 @@ Top plates pulled VCM down at start-up
 
 The first conversions of every bench were off by several codes. The operating point found the top plates and LSB nodes near ground, because the controller's outputs are unknown until its first event and the reset switches were open. At the first reset the 6.5 pF of top plates and LSB nodes shared charge with the 8.1 pF VCM decoupling, which pulled VCM to 0.21 V, and the 2.4 Mohm divider needs about 9 us to restore it. The converter benches now start the top plates and LSB nodes at VREF/2, as the reset before a run leaves them. A real power-up needs the same 9 us before the first conversion is valid, so that time belongs in the datasheet.
 
-Comparator hysteresis in the converter
---------------------------------------
+Wrong comparator decisions in the converter benches
+---------------------------------------------------
 
-Inside the running converter the comparator decided against the residue by up to 2 mV, and it leaned away from the sign of its previous decisions. comp_delay, which strobes once after one opposite decision, did not show it. The sources of the latch pair (ap, an) were left at whatever the last decision pulled them to. They are now precharged to VDDA while CLK is low.
+Inside the running converter the comparator decided against the residue by up to 2.7 mV, most often at the MSB decision, so inputs at codes 509 to 514 converted to 512 512 512 511 511 511. comp_delay, which strobes once after one opposite decision, decided 1 mV correctly. The cause was the simulation and not the circuit. The converter decks ran with a 1 ns print step at ngspice's default reltol of 1e-3, and the step control took single steps of about 1 ns across the latch's regeneration, which lasts a small fraction of that, so small decisions came out at random. With reltol=1e-4 (or a 0.1 ns step) every decision follows the residue down to 0.2 mV and the same inputs convert to 509 to 514. The converter decks now run at reltol=1e-4, which costs about half as much time again. While the cause was sought, the latch's source nodes (ap, an) were found to float apart after a decision, so an equalizer now shorts them while CLK is low.
 
 Trim estimate at one transition
 -------------------------------

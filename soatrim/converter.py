@@ -64,7 +64,9 @@ def deck(inputs, trim_code, folder, name, ripple=None, table="codes.txt", probes
 .include {spice.STANDARD_CELLS}
 .include {top}
 .param vdd=1.8 vref=1.2
-.option klu
+* the latch regenerates in well under one 1 ns step, and at the default reltol the step control
+* lets it resolve the wrong way, so decks of the whole converter run at reltol=1e-4
+.option klu reltol=1e-4
 
 * bench sources
 {supply_sources(ripple)}

@@ -48,6 +48,12 @@ xm23 ln lp an VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2
 xm24 lp ln VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm25 ln lp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* latch source equalizer, minimum size
+* ap and an float while the latch is reset and a decision leaves them apart, so they are shorted
+* while CLK is low. A precharge to VDDA was avoided because their later fall couples into the
+* opposite latch node and seeds the latch the wrong way.
+xm46 ap CLK an VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * latch reset, minimum size
 xm26 lp CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm27 ln CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
