@@ -10,21 +10,23 @@ from soatrim import converter, dc, ripple, spice
 
 WORKERS = 4
 TRIM_CODE = 64
+# 1 ns steps over the 27.03 ns ripple period
 SWEEP_DELAYS = [step * 1e-9 for step in range(28)]
 CONVERSION_DELAYS = 4
 
 
 def main():
     folder = spice.work_folder()
-    probes = ripple.decision_probes()
+    # the MSB decision holds the sampling instant, where coupling that only the P side sees lands
+    probes = ripple.decision_probes(edges=(4,))
     start = dc.volts_at(512)
 
     def sweep(delay):
         wave = None if delay is None else converter.Ripple(delay)
         name = "sweep_clean" if delay is None else f"sweep_{delay * 1e9:04.1f}ns"
-        return converter.convert([start], TRIM_CODE, folder, name, ripple=wave, probes=probes)[1]
+        return converter.probe([start], TRIM_CODE, folder, name, probes, ripple=wave)
 
-    # one conversion a delay, over a whole ripple period
+    # the first decision at each delay, over a whole ripple period
     with ThreadPoolExecutor(WORKERS) as pool:
         clean, *swept = pool.map(sweep, [None, *SWEEP_DELAYS])
     disturbance = {delay: ripple.disturbance(clean, values) for delay, values in zip(SWEEP_DELAYS, swept)}

@@ -65,5 +65,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - S1
      - The ripple period is 27.0 ns, so four delays a quarter period apart place its edges at only two positions. An edge 5 ns before the sampling instant with a 2 ns decay reads 0.25 LSB where another delay reads up to 3 LSB.
      - degrades ripple_shift
-     - adc_ripple first sweeps the delay over a whole ripple period in 1 ns steps with one conversion each, then runs the eight conversions at the four worst delays.
+     - adc_ripple first sweeps the delay over a whole ripple period in 1 ns steps, reading the comparator input just before the MSB decision of one conversion, where the sampling instant's P-only coupling lands, then runs the eight conversions at the four worst delays.
      - adc_ripple (``sweep_worst_mv``, ``shift_lsb``).

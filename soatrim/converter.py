@@ -51,9 +51,12 @@ def supply_sources(ripple):
     return "\n".join(lines)
 
 
-def deck(inputs, trim_code, folder, name, ripple=None, table="codes.txt", probes=()):
-    """probes: (name, expression, seconds) triples, each measured once and printed as name = value."""
-    stop = FIRST_FALL + 13 * len(inputs) * PERIOD + 2 * PERIOD
+def deck(inputs, trim_code, folder, name, ripple=None, table="codes.txt", probes=(), stop=None):
+    """probes: (name, expression, seconds) triples, each measured once and printed as name = value.
+
+    The run ends after the last EOC unless stop (seconds) is given.
+    """
+    stop = stop or FIRST_FALL + 13 * len(inputs) * PERIOD + 2 * PERIOD
     saved = [f"v({name})" for name in OUTPUTS] + sorted({node for _, expression, _ in probes for node in _nodes(expression)})
     expressions = list(dict.fromkeys(expression for _, expression, _ in probes))
     measures = "\n".join([f"let probe{index} = {expression}" for index, expression in enumerate(expressions)] +
@@ -104,21 +107,23 @@ def _nodes(expression):
     return re.findall(r"v\([\w.]+\)", expression)
 
 
-def convert(inputs, trim_code, folder, name, header=None, ripple=None, supply=None, probes=()):
-    """Convert each input once, in order, and return the codes (and the probes' values when asked).
-
-    Any missing or unreadable code raises.
-    """
+def convert(inputs, trim_code, folder, name, header=None, ripple=None, supply=None):
+    """Convert each input once, in order, and return the codes. Any missing or unreadable code raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     table = f"{name}.codes.txt"
-    log = spice.run(deck(inputs, trim_code, folder, name, ripple, table, probes), folder, name, header)
+    spice.run(deck(inputs, trim_code, folder, name, ripple, table), folder, name, header)
     supply = supply if supply is not None else float(spice.setting("SIGNOFF_VDD"))
     codes = spice.read_codes(spice.read_table(folder / table), supply)
     if len(codes) != len(inputs):
         raise spice.SimulationError(f"{name}: {len(codes)} codes for {len(inputs)} inputs")
-    codes = [code for _, code in codes]
-    if not probes:
-        return codes
-    values = spice.measured(log, [name for name, _, _ in probes])
-    return codes, values
+    return [code for _, code in codes]
+
+
+def probe(inputs, trim_code, folder, name, probes, header=None, ripple=None):
+    """Run until just after the last probe and return the probes' values, without waiting for a code."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = max(seconds for _, _, seconds in probes) + 2e-9
+    log = spice.run(deck(inputs, trim_code, folder, name, ripple, f"{name}.codes.txt", probes, stop), folder, name, header)
+    return spice.measured(log, [probe_name for probe_name, _, _ in probes])

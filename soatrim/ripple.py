@@ -3,9 +3,9 @@ from .converter import FIRST_FALL, PERIOD
 DECISIONS = range(4, 14)
 
 
-def decision_probes(before=1e-9):
-    """TOPP - TOPN just before each decision of the first frame (rises 4 to 13 after its fall 0)."""
-    return [(f"decision{edge}", "v(xadc.topp)-v(xadc.topn)", FIRST_FALL + (edge - 0.5) * PERIOD - before) for edge in DECISIONS]
+def decision_probes(edges=DECISIONS, before=1e-9):
+    """TOPP - TOPN just before decisions of the first frame (rises 4 to 13 after its fall 0)."""
+    return [(f"decision{edge}", "v(xadc.topp)-v(xadc.topn)", FIRST_FALL + (edge - 0.5) * PERIOD - before) for edge in edges]
 
 
 def disturbance(clean, rippled):

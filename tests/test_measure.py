@@ -111,6 +111,7 @@ def test_ripple_disturbance_and_shift_signs():
 
 
 def test_decision_probes_fall_before_each_rising_edge():
+    assert [name for name, _, _ in ripple.decision_probes(edges=(4,))] == ["decision4"]
     probes = ripple.decision_probes()
     assert len(probes) == 10
     first = probes[0][2]
