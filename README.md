@@ -33,13 +33,13 @@ An input of 0 V converts to code 32 and 1.2 V to code 992, so 40 mV of headroom 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made by `signoff run signoff/soatrim.toml` inside `bash .ci/run` on a clean clone of commit d0937b2, on 8 cores. Residuals are after the production trim (code found at typical and held) and the two-point fit, at inputs placed on fitted code centres.
+Every figure below comes from the schematic (no block is drawn yet) and was made by `signoff run signoff/soatrim.toml` inside `bash .ci/run` on a clean clone of commit d0937b2, on 8 cores. In that commit the ripple sweep read all ten decisions at each delay; it now reads the MSB decision only, which changes the choice of the four delays but not the eight-conversion runs. The slow_cold runs of adc_dc and adc_ripple did not finish within their 60-minute limit, so those cells are empty. Residuals are after the production trim (code found at typical and held) and the two-point fit, at inputs placed on fitted code centres.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| conversion_typical, conversion (range residual) | 1 LSB typical, 1.5 LSB | 0.00 LSB | RANGE_SC | 1.00 LSB | adc_dc |
-| boundary_residual_typical, boundary_residual | 1 LSB typical, 1.5 LSB | 0.00 LSB | BOUND_SC | 0.00 LSB | adc_dc |
-| code at 0 V and 1.2 V (no clipping) | inside 0 to 1023 | 32, 991 | CODES_SC | 32, 995 | adc_dc |
+| conversion_typical, conversion (range residual) | 1 LSB typical, 1.5 LSB | 0.00 LSB | not finished | 1.00 LSB | adc_dc |
+| boundary_residual_typical, boundary_residual | 1 LSB typical, 1.5 LSB | 0.00 LSB | not finished | 0.00 LSB | adc_dc |
+| code at 0 V and 1.2 V (no clipping) | inside 0 to 1023 | 32, 991 | not finished | 32, 995 | adc_dc |
 | dac_trimmed_error | 0.25 LSB | 0.006 LSB | 0.056 LSB | 0.090 LSB | dac_trim |
 | dac_trimmed_error_mismatch (10 draws, code per draw) | 0.25 LSB | 0.003 to 0.049 LSB | | | dac_trim |
 | dac_untrimmed_error (printed, mid code 64) | | -0.006 LSB | 0.056 LSB | -0.090 LSB | dac_trim |
@@ -48,13 +48,14 @@ Every figure below comes from the schematic (no block is drawn yet) and was made
 | trim_reach_low, trim_reach_high | 4 Cu at least | 7.75, 7.65 Cu | 7.91, 7.56 Cu | 7.55, 7.78 Cu | dac_trim |
 | trim_step | 0.2 Cu | 0.124 Cu | 0.124 Cu | 0.124 Cu | dac_trim |
 | comparator_decision (1 mV, worse polarity) | 12 ns at slow_cold | | 4.63 ns | | comp_delay |
-| ripple_shift, ripple_shift_stretch | 1 LSB, 0.5 LSB stretch | 0.25 LSB | RIPPLE_SC | 0.375 LSB | adc_ripple |
+| ripple_shift, ripple_shift_stretch | 1 LSB, 0.5 LSB stretch | 0.25 LSB | not finished | 0.375 LSB | adc_ripple |
+| ripple_shift_mismatch (4 draws at typical) | 1 LSB | 0.625, 0.375, 0.500, 0.375 LSB | | | adc_ripple |
 | analog_current (VDDA 7.05 uA, VREF 3.17 uA; VDDD 1.57 uA reported) | 30 uA at typical | 10.2 uA | | | adc_power |
 | sample_tau_max, sample_tau_spread (project rows) | 2 ns, 0.5 ns | 0.12, 0.04 ns | 0.39, 0.32 ns | 0.10, 0.02 ns | sample_tau |
 | logic_bench_failures, logic_bench_conversions | 0, 1024 at least | 0, 2064 | | | logic_bench (Icarus) |
 | logic_reset_unknown | 0 | 0 | | | logic_reset (Icarus) |
 
-The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and every extracted-layout figure are not built yet and stand in `signoff/pending` with the layouts and the two faults that wait for them. comp_delay at fast_hot is not a row of the specification and was not run there. An earlier comp_delay run at fast_hot, made at ngspice's default tolerance, decided +1 mV the wrong way, which was put down to the comparator's kickback through the arrays; it has not been rerun, so the comparator at fast_hot remains open work.
+The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and every extracted-layout figure are not built yet and stand in `signoff/pending` with the layouts and the two faults that wait for them. The mismatch draws of adc_ripple exceed the 0.5 LSB stretch goal in one draw (0.625 LSB). comp_delay at fast_hot is not a row of the specification and was not run there. An earlier comp_delay run at fast_hot, made at ngspice's default tolerance, decided +1 mV the wrong way, which was put down to the comparator's kickback through the arrays; it has not been rerun, so the comparator at fast_hot remains open work.
 
 ## Sign-off
 
@@ -76,7 +77,7 @@ and the tests pass with
 
 One simulated microsecond of the whole converter (every block on transistors, the controller through d_cosim, ngspice at reltol=1e-4 on one thread) cost 37.6 CPU seconds at typical in a six-conversion deck of `soatrim/converter.py` (240 s for 6.385 us), measured while the machine ran about 24 other ngspice processes. Before the tolerance was tightened, a six-conversion deck on a lightly loaded machine took 69.6 s for 6.38 us (10.9 s/us), and the tighter tolerance costs about half as much again, so a quiet machine should give about 16 s/us. This figure has not been measured on a quiet machine.
 
-The whole `signoff run` of `bash .ci/run` on 8 cores took WALL_TEXT. adc_ripple dominates it (three corners and four mismatch draws, each with a 28-point delay sweep and five runs of eight conversions), followed by adc_dc, which finds the trim code at typical at every corner. This is well beyond the 30 minutes that CI aims at, and a machine with 2 cores would need about four times as long.
+The whole `signoff run` of `bash .ci/run` on commit d0937b2, on 8 cores, took 93 minutes (00:13 to 01:46) and ended in SIGNOFF FAIL, because adc_dc and adc_ripple at slow_cold had not finished within their 60-minute limit. Their limit is now 100 minutes and the ripple sweep is shorter, but that configuration has not yet been run whole. adc_ripple dominates it (three corners and four mismatch draws, each with a 28-point delay sweep and five runs of eight conversions), followed by adc_dc, which finds the trim code at typical at every corner. This is well beyond the 30 minutes that CI aims at, and a machine with 2 cores would need about four times as long.
 
 ## Documents
 
