@@ -27,3 +27,8 @@ Code file CRC left the plan open
 --------------------------------
 
 A changed digit in the trim code of a code file's plan line passed every check, because the CRC-32 covered the records only. The CRC now covers the plan lines and the records, and the test of changed digits edits every digit of the file.
+
+Converter benches past their time limit at slow_cold
+----------------------------------------------------
+
+The first whole sign-off run took 93 minutes on 8 cores and failed, because adc_dc and adc_ripple at slow_cold had not finished within 60 minutes. Every command bench starts up to four ngspice runs at once, so the machine carried about 30 simulations on 8 cores, and the tightened tolerance had made each run half as long again. The ripple sweep now reads only the MSB decision at each delay, which cuts each of its 28 runs from 1.38 us to 0.5 us of simulated time, and both benches get 100 minutes.
