@@ -33,7 +33,7 @@ An input of 0 V converts to code 32 and 1.2 V to code 992, so 40 mV of headroom 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made by `signoff run signoff/soatrim.toml` inside `bash .ci/run` on a clean clone of commit d0937b2, on 8 cores. In that commit the ripple sweep read all ten decisions at each delay; it now reads the MSB decision only, which changes the choice of the four delays but not the eight-conversion runs. The slow_cold runs of adc_dc and adc_ripple did not finish within their 60-minute limit, so those cells are empty. Residuals are after the production trim (code found at typical and held) and the two-point fit, at inputs placed on fitted code centres.
+Every figure below comes from the schematic (no block is drawn yet) and was made by `signoff run signoff/soatrim.toml` inside `bash .ci/run` on a clean clone of commit d0937b2, on 8 cores. In that commit the ripple sweep read all ten decisions at each delay; it now reads the MSB decision only, which can change the four delays chosen and so the ripple figures. The slow_cold runs of adc_dc and adc_ripple did not finish within their 60-minute limit, so those cells read not finished. Residuals are after the production trim (code found at typical and held) and the two-point fit, at inputs placed on fitted code centres.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
