@@ -25,6 +25,7 @@ MSB_TRANSITIONS = tuple(range(SEGMENT_CODES, CODES, SEGMENT_CODES))
 BOUNDARY_WINDOW = 32
 GRID_STEP = 1 / 64
 GRID_SPANS = ((1.0, 2.0), (2.0, 4.0))
+GRID_MOVES = 3
 MAX_CODE_ERROR = 2.0
 
 
@@ -185,7 +186,7 @@ def _transitions(transition):
     return transitions
 
 
-def boundary_inputs(transition=512, per_side=8, spacing_lsb=0.375, lsb=LSB, offset=0.0):
+def boundary_inputs(transition=512, per_side=6, spacing_lsb=1.1875, lsb=LSB, offset=0.0):
     transitions = _transitions(transition)
     if per_side < 1 or spacing_lsb <= 0 or lsb <= 0:
         raise ValueError("per_side, spacing_lsb and lsb must be positive")
@@ -227,8 +228,12 @@ def _transition_step(position, codes, transition):
 
     # A straight fit of rounded codes over a few LSB is biased by the rounding, and
     # code T-1 is narrowed or widened by the step, so the codes are fitted against the
-    # rounded model and the step is the centre of the best-fitting set.
-    for level_span, step_span in GRID_SPANS:
+    # rounded model and the step is the centre of the best-fitting set. A large step
+    # saturates the codes on one side, which pulls the first guess towards zero, so the
+    # grid follows the best set outwards for a fixed number of moves.
+    reach = float(np.max(np.abs(position)))
+    spans = GRID_SPANS + (GRID_SPANS[-1],) * GRID_MOVES
+    for level_span, step_span in spans:
         levels = level + np.arange(-level_span, level_span + GRID_STEP / 2, GRID_STEP)
         steps = step + np.arange(-step_span, step_span + GRID_STEP / 2, GRID_STEP)
         level_grid, step_grid = np.meshgrid(levels, steps, indexing="ij")
@@ -237,7 +242,12 @@ def _transition_step(position, codes, transition):
         best = cost == cost.min()
         if not (best[0].any() or best[-1].any() or best[:, 0].any() or best[:, -1].any()):
             break
+        level, step = float(level_grid[best].mean()), float(step_grid[best].mean())
+        if abs(step) > reach:
+            break
     else:
+        best = None
+    if best is None or best[0].any() or best[-1].any() or best[:, 0].any() or best[:, -1].any():
         raise CodeFileError(
             f"the codes near {transition} do not bound the step, the inputs must reach farther from it")
 

@@ -76,8 +76,9 @@ def test_pick_trim_finds_known_code():
     first = read_code_file(CASES / "trim_first.codes")
     second = read_code_file(CASES / "trim_second.codes")
     result = pick_trim(first, second)
-    assert result.error_first == pytest.approx(trim_error(48), abs=0.3)
-    assert result.error_second == pytest.approx(trim_error(80), abs=0.15)
+    # twelve inputs a file estimate an error within 1.5 LSB to 0.2 LSB at every input phase
+    assert result.error_first == pytest.approx(trim_error(48), abs=0.25)
+    assert result.error_second == pytest.approx(trim_error(80), abs=0.25)
     assert result.slope == pytest.approx(TRIM_SLOPE, rel=0.25)
     assert abs(result.code - TRIM_ZERO) <= 3
     assert abs(result.predicted) <= 0.05
@@ -117,7 +118,7 @@ def test_boundary_error_uses_the_code_read():
     # with a large offset the planned sides no longer match the codes read
     inputs = boundary_inputs(offset=0.9 * LSB)
     codes = [convert(v, 0.8) for v in inputs]
-    assert sum(c >= 512 for c in codes) > 8
+    assert sum(c >= 512 for c in codes) > 6
     assert boundary_error(CodeFile(inputs, 64, codes)) == pytest.approx(0.8, abs=0.2)
 
 
@@ -146,17 +147,44 @@ def test_ideal_code_known_answer():
 
 def test_boundary_inputs_straddle_the_transition():
     inputs = boundary_inputs()
+    assert len(inputs) == 12
     positions = np.array([ideal_code(v) for v in inputs])
-    below, above = positions[:8], positions[8:]
+    below, above = positions[:6], positions[6:]
     assert np.all(below < 511.5) and np.all(above > 511.5)
-    assert 511.5 - below.max() == pytest.approx(0.5625)
-    assert above.min() - 511.5 == pytest.approx(0.5625)
-    assert np.allclose(np.diff(below), 0.375) and np.allclose(np.diff(above), 0.375)
+    assert 511.5 - below.max() == pytest.approx(7 / 12)
+    assert above.min() - 511.5 == pytest.approx(7 / 12)
+    assert np.allclose(np.diff(below), 1.1875) and np.allclose(np.diff(above), 1.1875)
+    # six distinct phases of a code on each side
     for side in (below, above):
-        assert sorted(np.round((side % 1) * 16).astype(int)) == [1, 3, 5, 7, 9, 11, 13, 15]
-    assert inputs[7] == pytest.approx(0.6 - 0.5625 * 0.00125)
-    assert inputs[8] == pytest.approx(0.6 + 0.5625 * 0.00125)
+        phases = np.sort((side - 511.5) % 1)
+        assert np.diff(phases).min() == pytest.approx(0.0625)
+    assert above.max() - 511.5 == pytest.approx(7 / 12 + 5 * 1.1875)
+    assert inputs[5] == pytest.approx(0.6 - 7 / 12 * 0.00125)
+    assert inputs[6] == pytest.approx(0.6 + 7 / 12 * 0.00125)
     assert boundary_inputs(offset=0.001)[0] == pytest.approx(inputs[0] + 0.001)
+
+
+@pytest.mark.parametrize("error", [-4.8, -4.2, -3.7, 3.7, 4.2, 4.8])
+@pytest.mark.parametrize("shift", [-0.45, -0.1, 0.25])
+def test_boundary_error_bounds_the_trim_reach(error, shift):
+    # the bank reaches about 3.7 LSB either way, and a search setting sits 1 LSB further out
+    inputs = boundary_inputs()
+    codes = [convert(v, error, shift=shift) for v in inputs]
+    assert boundary_error(CodeFile(inputs, 64, codes)) == pytest.approx(error, abs=0.6)
+
+
+@pytest.mark.parametrize("error_at_mid", [-3.7, 3.7])
+def test_pick_trim_at_both_ends_of_the_reach(error_at_mid):
+    def error_at(trim_code):
+        return error_at_mid + TRIM_SLOPE * (trim_code - 64)
+
+    inputs = boundary_inputs()
+    first = CodeFile(inputs, 48, [convert(v, error_at(48), shift=0.2) for v in inputs])
+    second = CodeFile(inputs, 80, [convert(v, error_at(80), shift=-0.3) for v in inputs])
+    result = pick_trim(first, second)
+    # the pick extrapolates about 55 codes past a search setting, so a 10 % slope error costs 0.35 LSB
+    assert abs(result.code - (64 - error_at_mid / TRIM_SLOPE)) <= 7
+    assert abs(error_at(result.code)) <= 0.4
 
 
 def test_transitions_must_be_msb_segment_transitions():
@@ -274,9 +302,9 @@ def test_refuses_reordered_records(tmp_path):
 def test_refuses_count_mismatch(tmp_path):
     text = (CASES / "trim_first.codes").read_text()
     path = tmp_path / "count.codes"
-    for old, new in (("plan trim=48 records=16", "plan trim=48 records=17"),
-                     ("plan trim=48 records=16", "plan trim=48 records=15"),
-                     ("end records=16", "end records=15")):
+    for old, new in (("plan trim=48 records=12", "plan trim=48 records=13"),
+                     ("plan trim=48 records=12", "plan trim=48 records=11"),
+                     ("end records=12", "end records=11")):
         path.write_text(text.replace(old, new))
         with pytest.raises(CodeFileError, match="count mismatch"):
             read_code_file(path)
@@ -316,10 +344,10 @@ def test_refuses_same_trim_code_twice():
 
 def test_refuses_one_sided_data():
     inputs = boundary_inputs()
-    below = [v - 4 * LSB for v in inputs]
+    below = [v - 8 * LSB for v in inputs]
     with pytest.raises(ValueError, match="at least 3"):
         boundary_error(CodeFile(below, 64, [convert(v, 0.0) for v in below]))
-    above = [v + 4 * LSB for v in inputs]
+    above = [v + 8 * LSB for v in inputs]
     with pytest.raises(ValueError, match="at least 3"):
         boundary_error(CodeFile(above, 64, [convert(v, 0.0) for v in above]))
 
@@ -347,8 +375,8 @@ def test_command_prints_trim_code():
     assert result.returncode == 0, result.stderr
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     assert abs(int(figures["trim_code"]) - TRIM_ZERO) <= 3
-    assert float(figures["error_first_lsb"]) == pytest.approx(trim_error(48), abs=0.15)
-    assert float(figures["error_second_lsb"]) == pytest.approx(trim_error(80), abs=0.15)
+    assert float(figures["error_first_lsb"]) == pytest.approx(trim_error(48), abs=0.25)
+    assert float(figures["error_second_lsb"]) == pytest.approx(trim_error(80), abs=0.25)
 
 
 def test_command_refuses_bad_file():
