@@ -32,3 +32,8 @@ Converter benches past their time limit at slow_cold
 ----------------------------------------------------
 
 The first whole sign-off run took 93 minutes on 8 cores and failed, because adc_dc and adc_ripple at slow_cold had not finished within 60 minutes. Every command bench starts up to four ngspice runs at once, so the machine carried about 30 simulations on 8 cores, and the tightened tolerance had made each run half as long again. The ripple sweep now reads only the MSB decision at each delay, which cuts each of its 28 runs from 1.38 us to 0.5 us of simulated time, and both benches get 100 minutes.
+
+Comparator offset from kickback at fast_hot
+-------------------------------------------
+
+comp_delay at fast_hot decided +0.995 mV low after a low decision. A search of the threshold on the schematic found it at +2.16 mV after a low decision and +2.16 mV after a high one, and the comparator alone, driven from ideal sources, decided within 0.02 mV of zero, so the comparator carried no memory from one decision into the next. The error was an offset made by kickback. When the preamp tail turns on, the channel charge of the input pair lifts both floating top plates by about 50 mV. The P array's sampled plate at VREF and the N array's plate at VSS are held through a PMOS and an NMOS driver that are matched at typical but not at fast_hot, so the plates recover at different rates and the top-plate difference swings by about -5 mV for a few hundred picoseconds, during which the preamp integrated it. The preamp reset is now released four slow inverters (0.5 um gates) after the tail turns on, so the integration starts once the plates have settled. The threshold at fast_hot is now +0.41 mV (schematic, threshold search on the comp_delay circuit). The VDDA current at typical rose from 7.05 uA to 8.95 uA, because the pair conducts into the reset switches during the delay, and the decision at slow_cold from 4.63 ns to 5.23 ns.

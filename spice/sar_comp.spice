@@ -35,8 +35,23 @@ xc1 dp VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xc2 dn VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * preamp reset, 2/0.15 clears the integration capacitor in well under 1 ns
-xm18 dp idle VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm19 dn idle VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm18 dp clear VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm19 dn clear VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset release delay
+* the tail's turn-on kicks both top plates up by about 50 mV, and the plate drivers of the two
+* arrays absorb it at different rates, so for a few hundred ps the kick is partly differential
+* (2 mV of offset at fast_hot). The reset is released four slow inverters after the tail starts,
+* so the preamp integrates only once the plates have settled. 0.5 um gates give about 0.3 ns at
+* fast_hot.
+xm47 release1 idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm48 release1 idle VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm49 release2 release1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm50 release2 release1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm51 release3 release2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm52 release3 release2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm53 clear release3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm54 clear release3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * latch inputs, 0.3 um long so their offset over the preamp gain stays near 1 mV
 xm20 ap dp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -86,6 +101,7 @@ xm45 OUT qb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * wire-load estimates
 cw_idle idle VSS 2f
+cw_clear clear VSS 1f
 cw_busy busy VSS 1f
 cw_tail tail VSS 3f
 cw_dp dp VSS 2f
