@@ -20,7 +20,25 @@ logic-bench: build/rtl/sar_ctrl_tb.vvp
 logic-reset: build/rtl/sar_ctrl_reset_tb.vvp
 	$(VVP) -n $<
 
+CROSSED_CORNERS = fast_hot_low_supply slow_cold_high_supply fast_passives_high slow_passives_low \
+	typical_passives_high typical_passives_low
+CROSSED_BENCHES = sample_tau comp_delay dac_trim
+
+# the shortest bench of each block at the crossed corners, outside CI
+crossed: rtl
+	mkdir -p build/crossed
+	status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    log=build/crossed/$$bench.$$corner.txt; \
+	    signoff sim signoff/crossed/soatrim_crossed.toml $$bench --corner $$corner --samples 0 > $$log 2>&1 || status=1; \
+	    grep -E '^row' $$log || { echo "$$bench $$corner: no row printed"; status=1; }; \
+	    ! grep -qE '^row [^,]*, not' $$log || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-.PHONY: all rtl test logic-bench logic-reset
+.PHONY: all rtl test logic-bench logic-reset crossed
