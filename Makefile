@@ -1,14 +1,31 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# a python with the klayout module draws the layout picture
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/sar_ctrl.vvp
 
 build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ rtl/sar_ctrl.sv
+
+layout: build/gds/sar_dac.gds
+
+# the kit's device generators draw the units and switches; magic writes its gds in the working folder
+build/gds/sar_dac.gds: layout/sar_dac.tcl
+	mkdir -p build/gds
+	rm -f $@
+	cd build/gds && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sar_dac.tcl < /dev/null > sar_dac.log 2>&1 || (cat sar_dac.log; exit 1)
+	test -s $@
+
+layout-plot: build/gds/sar_dac.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/sar_dac.gds doc/sar_dac_layout.png
 
 build/rtl/%_tb.vvp: rtl/sar_ctrl.sv tests/rtl/%_tb.sv
 	mkdir -p build/rtl
@@ -23,4 +40,4 @@ logic-reset: build/rtl/sar_ctrl_reset_tb.vvp
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-.PHONY: all rtl test logic-bench logic-reset
+.PHONY: all rtl layout layout-plot test logic-bench logic-reset

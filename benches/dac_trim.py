@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -88,6 +89,33 @@ def lsb_node_cu(msb, lsb):
 def node_error(node_cu):
     """Boundary weight error, in LSB, of an LSB node with node_cu to ground beside the bridge."""
     return SEGMENT * LSB_ARRAY_CU * BRIDGE_CU / (BRIDGE_CU + node_cu) - (SEGMENT - 1)
+
+
+def node_units(netlist, node="lsbp", bridge="TOPP"):
+    """MIM units with their top plate on the LSB node, the bridge left out, in the sar_dac subcircuit.
+
+    These are the array, Cd2's fixed part and the trim bank, so the LSB node at full trim code less this
+    count is Cp3 in Cu. The netlist may be the schematic or the extraction; m multiplies.
+    """
+    block = re.search(r"^\.subckt\s+sar_dac\b(.*?)^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block:
+        raise ValueError("the cell netlist has no sar_dac subcircuit")
+    lines = re.sub(r"\n\+", " ", block[1]).splitlines()
+    count = 0
+    for line in lines:
+        words = line.split()
+        if len(words) < 4 or "sky130_fd_pr__cap_mim_m3_1" not in (word.lower() for word in words):
+            continue
+        top, bottom = words[1], words[2]
+        if top.lower() != node.lower() or bottom.lower() == bridge.lower():
+            continue
+        copies = [word.split("=", 1)[1] for word in words if word.lower().startswith("m=")]
+        if len(copies) > 1 or (copies and not copies[0].isdigit()):
+            raise ValueError(f"unreadable multiplier in: {line.strip()}")
+        count += int(copies[0]) if copies else 1
+    if not count:
+        raise ValueError(f"no MIM unit has its top plate on {node}")
+    return count
 
 
 def unit_ratio(steps):
@@ -346,8 +374,15 @@ def results(log, code, kinds):
     return found
 
 
+def drivers(netlist):
+    """The plate drivers from their schematic, where the cell netlist holds the DAC alone."""
+    if re.search(r"^\.subckt\s+sar_drv\b", netlist, re.MULTILINE | re.IGNORECASE):
+        return ""
+    return f".include {spice.ROOT / 'spice' / 'sar_drv.spice'}\n"
+
+
 def simulate(codes, kinds, folder, name, header):
-    log = spice.run(deck(codes, kinds), folder, name, header)
+    log = spice.run(drivers(spice.cell_netlist().read_text()) + deck(codes, kinds), folder, name, header)
     return {code: results(log, code, kinds if index == 0 else [kind for kind in kinds if kind != "pair"])
             for index, code in enumerate(codes)}
 
@@ -402,6 +437,8 @@ def main():
     capacitances = bit_capacitances(node)
     low, high = reach(node[0], capacitances)
     trimmed = weight_error(full[chosen.code]["steps"])
+    units = node_units(spice.cell_netlist().read_text())
+    at_full = node[0] + bank_capacitance(capacitances, (1 << TRIM_BITS) - 1)
 
     print(f"* search at typical, codes {SEARCH_CODES[0]} and {SEARCH_CODES[1]}: procedure "
           f"{chosen.error_first:+.4f} and {chosen.error_second:+.4f} LSB, weights "
@@ -410,6 +447,7 @@ def main():
     ends = (0, MID_CODE, (1 << TRIM_BITS) - 1)
     errors = ", ".join(f"{node_error(node[0] + bank_capacitance(capacitances, code)):+.4f}" for code in ends)
     print(f"* error from the bank at trim codes {', '.join(map(str, ends))}: {errors} LSB")
+    print(f"* lsb node at full trim code {at_full:.3f} cu beside the bridge, of which {units} are mim units")
     print(f"trim_code = {chosen.code}")
     print(f"unit_cap_ff = {pair[MID_CODE]['cu'] * 1e15:.4f}")
     print(f"untrimmed_error_lsb = {weight_error(full[MID_CODE]['steps']):.4f}")
@@ -417,6 +455,8 @@ def main():
     print(f"trim_low_cu = {low:.4f}")
     print(f"trim_high_cu = {high:.4f}")
     print(f"trim_step_cu = {largest_step(capacitances):.4f}")
+    print(f"cp3_cu = {at_full - units:.4f}")
+    print(f"cp3_ff = {(at_full - units) * pair[MID_CODE]['cu'] * 1e15:.3f}")
     if not at_typical:
         print(f"held_code_drift_lsb = {trimmed - weight_error(searched[chosen.code]['steps']):.4f}")
 

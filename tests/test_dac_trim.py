@@ -248,3 +248,54 @@ def test_bench_without_its_environment_fails():
     assert done.returncode != 0
     assert "dac_trim failed" in done.stderr
     assert "_lsb =" not in done.stdout
+
+
+# units on the lsb node
+
+NETLIST = """* sar_dac, extracted
+.subckt sar_dac BP5 BP4 TOPP VSS TRIM6
+X0 lsbp BP5 sky130_fd_pr__cap_mim_m3_1 l=3.2 w=3.2
+X1 lsbp TOPP sky130_fd_pr__cap_mim_m3_1 l=3.2 w=3.2
+X2 lsbp VSS sky130_fd_pr__cap_mim_m3_1 l=3.2 w=3.2 m=4
+X3 VSS tp6_1 sky130_fd_pr__cap_mim_m3_1 l=3.2 w=3.2
+X4 lsbp tp6_1
++ sky130_fd_pr__cap_mim_m3_1 l=3.2 w=3.2
+X5 tp6_1 TRIM6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3
+C0 lsbp VSS 13f
+.ends
+.subckt sar_drv A
+X0 lsbp VSS sky130_fd_pr__cap_mim_m3_1 l=3.2 w=3.2 m=50
+.ends
+"""
+
+
+def test_node_units_count_m_and_leave_out_the_bridge():
+    # the array unit, four cd2 units and one trim unit; the bridge, the series unit and the switch are not counted
+    assert bench.node_units(NETLIST) == 6
+    assert bench.node_units(NETLIST.replace("m=4", "m=8")) == 10
+    assert bench.node_units(NETLIST, node="VSS", bridge="none") == 1
+
+
+def test_node_units_of_the_schematic():
+    text = (ROOT / "spice" / "sar_dac.spice").read_text()
+    cd2 = len(re.findall(r"^xcpd_\d+ lsbp VSS ", text, re.MULTILINE))
+    assert bench.node_units(text) == 63 + cd2 + 33
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace(".subckt sar_dac", ".subckt other"),
+    lambda text: text.replace("lsbp", "lsbq"),
+    lambda text: text.replace("m=4", "m=4x"),
+    lambda text: text.replace("m=4", "m=4 m=2"),
+    lambda text: "",
+])
+def test_node_units_refuse_a_missing_or_garbled_netlist(edit):
+    with pytest.raises(ValueError):
+        bench.node_units(edit(NETLIST))
+
+
+def test_drivers_come_from_their_schematic_only_where_the_netlist_lacks_them():
+    assert bench.drivers(NETLIST) == ""
+    include = bench.drivers(NETLIST.replace(".subckt sar_drv", ".subckt other"))
+    assert include.startswith(".include ") and include.rstrip().endswith("spice/sar_drv.spice")
+    assert Path(include.split()[1]).is_file()
