@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Cp3 is fixed in fF while Cu moves +18 % and -16 % with the cap corner, so a trim code held from typical leaves about 0.09 LSB for each Cu of non-MIM capacitance on the LSB node.
      - blocks dac_trimmed_error at fast_hot
      - Extracted Cp3 held to 1 Cu. Cd2's fixed part and the trim bank's mid-code capacitance built from Cu units.
-     - dac_trim held-code drift at slow_cold and fast_hot. The extracted check waits for the drawn DAC (pending).
+     - dac_trim held-code drift at slow_cold and fast_hot, and the extracted Cp3 it prints (``cp3_cu``, ``cp3_ff``). signoff/sar_dac.toml holds the extracted DAC to 0.25 LSB after trim at every corner (``dac_trimmed_error_extracted``).
    * - DR5
      - Bits drawn as single plates of different sizes lose their ratio at the cap corners through the MIM edge term, so the 63 to 64 carry is not monotonic at slow_cold.
      - blocks trim_step
      - Every trim bit made of identical trim units, each with its own identical switch.
-     - dac_trim ``trim_step_cu`` at every code and corner.
+     - dac_trim ``trim_step_cu`` at every code and corner. In the drawn DAC each unit's series units share its bottom plate and its switch sits under that plate.
    * - DR6
      - 37 MHz is exactly 37 periods of a 1 us frame, so every conversion meets the ripple at one phase, and the figure depends on a delay left to chance.
      - degrades ripple_shift

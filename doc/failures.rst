@@ -32,3 +32,38 @@ Converter benches past their time limit at slow_cold
 ----------------------------------------------------
 
 The first whole sign-off run took 93 minutes on 8 cores and failed, because adc_dc and adc_ripple at slow_cold had not finished within 60 minutes. Every command bench starts up to four ngspice runs at once, so the machine carried about 30 simulations on 8 cores, and the tightened tolerance had made each run half as long again. The ripple sweep now reads only the MSB decision at each delay, which cuts each of its 28 runs from 1.38 us to 0.5 us of simulated time, and both benches get 100 minutes.
+
+MSB node coupled to the LSB bottom plates
+-----------------------------------------
+
+The first drawn DAC placed the MSB row at the centre of the LSB block, with the bridge in the LSB row above it and every bottom-plate track running down to one bus region. Extraction gave 0.5 fF from TOPP to BP4 and 0.56 fF to BP5, through the bridge's bottom plate over the tracks below it and the MSB plates' fringe into the tracks in the row gap above. Each fF there couples 0.042 of a unit straight into the MSB node, 2.7 LSB on the bit concerned, and no trim code can correct it. The MSB row now sits at the top edge of the array under the ring, with a row of dummies below it that holds the bridge. Its units route up to their own buses and every other unit routes down, so no track runs under or beside the MSB node or the bridge. Extracted TOPP now couples to BP9 to BP6 alone, at 1.32 to 1.33 fF per unit.
+
+Dummies on the MSB node beside the end units
+--------------------------------------------
+
+The MSB node first left the row over two dummies with both plates on TOPP, and the bridge landed on two BP9 units. Their TOPP bottom plates and the bridge's landing jogs added 1 fF from TOPP to BP9 beyond the other units' share, so bit 9 was 0.5 % heavy, about 2.7 LSB at mid scale. The units at the row ends and under the bridge landings now have their top plates on TOPP and their bottom plates on VSS, which only loads the MSB node. The schematic carries them as xcpm and xcnm.
+
+Trim bank not binary through its buses
+--------------------------------------
+
+With the trim nodes routed on tracks and 120 um buses to a switch row, extracted dac_trim at typical found the bits at 0.18, 0.41, 0.70, 1.27, 2.21, 4.07 and 8.18 Cu and a largest step of 0.69 Cu. Neighbouring trim buses coupled by 12 to 21 fF, and the tp6 bus coupled 11 fF to the BP0 bus beside it. Each trim unit now shares its bottom plate with its series unit below it, and its own switch sits under that plate, so a trim node carries nothing beyond its own unit. The bits became 0.119 to 7.69 Cu and the step 0.208 Cu.
+
+Trim bits 4 to 2 light against bits 6 and 5
+-------------------------------------------
+
+Bits 4 to 2 then came out 2 % lighter than bits 6 and 5, so the carry from code 63 to 64 stepped 0.208 Cu, above the 0.2 Cu row. The series units of bits 6 and 5 had a row of units on the LSB node below them, and their bottom-plate stubs coupled 0.14 fF to those top plates, which adds to their trim unit. The last pair row had dummies below it instead. Part of Cd2's fixed part now sits under that row, so every series unit of bits 6 to 2 sees the same. The step at typical became 0.161 Cu.
+
+Cd2 off centre after the trim bank moved
+----------------------------------------
+
+With 50 units of Cd2's fixed part, 41 of the old count and 9 under the last pair row, the typical search found fewer than three codes on one side of 64 and dac_trim stopped. The extracted Cp3 of 0.57 Cu called for 37 units, so 13 units at the left ends of the LSB rows became dummies, and the search now lands on code 63.
+
+Extracted row judged on the schematic
+-------------------------------------
+
+The first run of signoff/sar_dac.toml failed its row with "sar_drv has no layout yet; met on the schematic", because dac_trim listed sar_drv as a cell of that configuration. dac_trim there lists sar_dac alone and includes the drivers' schematic itself when the cell netlist lacks them, so the row is judged on the extracted DAC.
+
+Slow comparator stand-in passed one strobe
+------------------------------------------
+
+Once the DAC's schematic followed the drawing, the comp_delay test with a too-slow comparator stand-in counted one wrong strobe instead of two. The stand-in's 300 kohm output took 42 ns to cross half supply, and with the new top-node loads its output after the opposite decision of the negative test stood at 1.03 V one period later, just over half supply. The stand-in now has 2 Mohm, which would take 277 ns to cross, and its levels at every check stay at least 0.06 V on the wrong side.

@@ -20,7 +20,7 @@ xcp7_2 TOPP BP7 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcp6_1 TOPP BP6 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * p msb row end units
-* the msb node runs out over them, and their bottom plates on VSS keep the end msb units alike
+* the msb node runs out over one and the bridge lands on two; bottom plates on VSS keep every msb unit alike
 xcpm TOPP VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=3
 
 * p bridge
@@ -94,7 +94,7 @@ xcp1_2 lsbp BP1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcp0_1 lsbp BP0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * p cd2 fixed part
-* 37 cu puts the best code at typical near mid code with the extracted cp3
+* 37 cu put the best code at typical on 63 with the extracted cp3 of 0.57 cu (dac_trim, extracted, typical)
 xcpd_1 lsbp VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcpd_2 lsbp VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcpd_3 lsbp VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -136,7 +136,8 @@ xcpd_37 lsbp VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * p cd2 trim bank
 * each unit is a cu from the lsb node over a stack of series cu that its own switch shorts, so a unit
 * adds cu/2 (bits 6 to 2), cu/4 (bit 1) or cu/8 (bit 0) as a ratio of whole mim units at every corner
-* a unit shares its bottom plates with its series units and nothing else, and its switch sits under them
+* the series units have their bottom plates on the unit's node, so the node is one piece of metal 3
+* shared with nothing else, and the unit's own switch sits under it
 * an open unit's node floats near ground and follows the lsb node at half its swing, so it dips
 * about 0.15 V below ground at most, too little for its junction to conduct
 * bit 6

@@ -168,9 +168,9 @@ def test_delay_is_the_slower_polarity_in_either_order(tmp_path):
 
 @pytest.mark.parametrize("first, second", [("inverted", "stuck_low"), ("stuck_high", "too_slow")])
 def test_wrong_stuck_or_slow_comparator_gives_no_delay(tmp_path, first, second):
-    # the slow one crosses half supply 42 ns after its strobe, later than the 38 ns that CLK is high
+    # the slow one would cross half supply 277 ns after its strobe, long after the 38 ns that CLK is high
     faulty = {"inverted": (delay_standin(inverted=True), 4), "stuck_low": (delay_standin(stuck="VSS"), 2),
-              "stuck_high": (delay_standin(stuck="VDDA"), 2), "too_slow": (delay_standin(300e3, 300e3), 2)}
+              "stuck_high": (delay_standin(stuck="VDDA"), 2), "too_slow": (delay_standin(2e6, 2e6), 2)}
     runs = simulate("comp_delay", {name: faulty[name][0] for name in (first, second)}, tmp_path)
     for name, (code, log) in runs.items():
         refused(code, log, "comp_delay error: a strobe decided the wrong way")

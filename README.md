@@ -33,7 +33,7 @@ An input of 0 V converts to code 32 and 1.2 V to code 992, so 40 mV of headroom 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made by `signoff run signoff/soatrim.toml` inside `bash .ci/run` on a clean clone of commit d0937b2, on 8 cores. In that commit the ripple sweep read all ten decisions at each delay; it now reads the MSB decision only, which can change the four delays chosen and so the ripple figures. The slow_cold runs of adc_dc and adc_ripple did not finish within their 60-minute limit, so those cells read not finished. Residuals are after the production trim (code found at typical and held) and the two-point fit, at inputs placed on fitted code centres.
+Every figure in the first table comes from the schematic (before any block was drawn) and was made by `signoff run signoff/soatrim.toml` inside `bash .ci/run` on a clean clone of commit d0937b2, on 8 cores. In that commit the ripple sweep read all ten decisions at each delay; it now reads the MSB decision only, which can change the four delays chosen and so the ripple figures. The slow_cold runs of adc_dc and adc_ripple did not finish within their 60-minute limit, so those cells read not finished. Residuals are after the production trim (code found at typical and held) and the two-point fit, at inputs placed on fitted code centres.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -55,7 +55,28 @@ Every figure below comes from the schematic (no block is drawn yet) and was made
 | logic_bench_failures, logic_bench_conversions | 0, 1024 at least | 0, 2064 | | | logic_bench (Icarus) |
 | logic_reset_unknown | 0 | 0 | | | logic_reset (Icarus) |
 
-The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and every extracted-layout figure are not built yet and stand in `signoff/pending` with the layouts and the two faults that wait for them. The mismatch draws of adc_ripple exceed the 0.5 LSB stretch goal in one draw (0.625 LSB). comp_delay at fast_hot is not a row of the specification and was not run there. An earlier comp_delay run at fast_hot, made at ngspice's default tolerance, decided +1 mV the wrong way, which was put down to the comparator's kickback through the arrays; it has not been rerun, so the comparator at fast_hot remains open work.
+The model rows (model_sndr, model_agreement and the stretch DNL row) and the controller's OpenROAD flow rows are not built yet and stand in `signoff/pending` with the comparator's layout and the circuit fault that waits for the model. The mismatch draws of adc_ripple exceed the 0.5 LSB stretch goal in one draw (0.625 LSB). comp_delay at fast_hot is not a row of the specification and was not run there. An earlier comp_delay run at fast_hot, made at ngspice's default tolerance, decided +1 mV the wrong way, which was put down to the comparator's kickback through the arrays; it has not been rerun, so the comparator at fast_hot remains open work.
+
+## Drawn DAC
+
+sar_dac is drawn by `layout/sar_dac.tcl` in Magic from the kit's generators (cap_mim_m3_1 units and nfet_01v8 switches), and `make layout` writes `build/gds/sar_dac.gds`. The P array sits on the left and the N replica mirrors it on the right, each in a grid of 26 by 12 units at 4.8 um by 6.2 um inside a ring of dummies. The MSB row lies at the top edge, symmetric about the centre column, with a row of dummies below it that holds the bridge, so no bottom-plate track runs under or beside the MSB node. The LSB segment and Cd2's fixed part fill the rows below, point-symmetric about their own centre on the same column, and the trim bank lies beside them. Top plates run on metal 4 along the rows, the LSB node joins them down one gap between the LSB block and the trim bank, and bottom plates reach their buses on metal 2 tracks under the units. Each trim unit shares its bottom plate with its series units and nothing else, and its own switch sits under that plate. `make layout-plot` draws `doc/sar_dac_layout.png`.
+
+The extracted DAC is what every bench of `signoff/soatrim.toml` simulates, and `signoff/sar_dac.toml` holds it to the specification's 0.25 LSB after trim at every corner, with DRC, LVS and a layout fault (`tests/faults/dac_lsb_unit_wrong_bus.patch`, caught by LVS). The figures below come from the extracted DAC with the drivers' schematic, at the kit's corners with no mismatch unless a row says so.
+
+| Figure | typical | slow_cold | fast_hot | Run |
+|---|---|---|---|---|
+| area | 24012 um2 | | | `signoff run signoff/sar_dac.toml` |
+| Cp3, extracted, printed by dac_trim | 13.6 fF (0.57 Cu) | 13.8 fF (0.50 Cu) | 13.5 fF (0.67 Cu) | dac_trim |
+| trim code found at typical and held | 63 | | | dac_trim |
+| dac_trimmed_error | 0.086 LSB | 0.140 LSB | 0.016 LSB | dac_trim |
+| dac_trimmed_error_mismatch (10 draws, code per draw) | 0.036 to 0.087 LSB | | | dac_trim |
+| dac_untrimmed_error (mid code 64) | -0.018 LSB | 0.042 LSB | -0.094 LSB | dac_trim |
+| held-code drift | | +0.054 LSB | -0.070 LSB | dac_trim |
+| unit_capacitor | 23.79 fF | 27.80 fF | 20.19 fF | dac_trim |
+| trim_reach_low, trim_reach_high | 7.66, 7.57 Cu | 7.82, 7.50 Cu | 7.47, 7.67 Cu | dac_trim |
+| trim_step | 0.161 Cu | 0.156 Cu | 0.168 Cu | dac_trim |
+
+Cp3 is the LSB node at full trim code, found from the simulated weights, less its 133 MIM units, so it holds everything on the node that is not a MIM unit, the reset switch's junction included. Under mismatch it also carries the bridge's mismatch 64 times over, and the ten draws read 0.38 to 0.75 Cu. Each unit also couples about 1.3 to 1.5 fF from its top-plate metal to its own bottom plate, which acts as part of the unit. The converter benches (adc_dc, adc_ripple, adc_power, comp_delay, sample_tau) have not been run on the extracted DAC.
 
 ## Sign-off
 
@@ -78,6 +99,8 @@ and the tests pass with
 One simulated microsecond of the whole converter (every block on transistors, the controller through d_cosim, ngspice at reltol=1e-4 on one thread) cost 37.6 CPU seconds at typical in a six-conversion deck of `soatrim/converter.py` (240 s for 6.385 us), measured while the machine ran about 24 other ngspice processes. Before the tolerance was tightened, a six-conversion deck on a lightly loaded machine took 69.6 s for 6.38 us (10.9 s/us), and the tighter tolerance costs about half as much again, so a quiet machine should give about 16 s/us. This figure has not been measured on a quiet machine.
 
 The whole `signoff run` of `bash .ci/run` on commit d0937b2, on 8 cores, took 93 minutes (00:13 to 01:46) and ended in SIGNOFF FAIL, because adc_dc and adc_ripple at slow_cold had not finished within their 60-minute limit. Their limit is now 100 minutes and the ripple sweep is shorter, but that configuration has not yet been run whole. adc_ripple dominates it (three corners and four mismatch draws, each with a 28-point delay sweep and five runs of eight conversions), followed by adc_dc, which finds the trim code at typical at every corner. This is well beyond the 30 minutes that CI aims at, and a machine with 2 cores would need about four times as long.
+
+`signoff run signoff/sar_dac.toml -j 1` took 3 min 10 s and 304 CPU seconds on 8 cores: DRC 14, LVS 3 and extraction 3 CPU seconds (each timed alone), dac_trim about 90 CPU seconds a corner, and the layout fault 4 s. The extracted DAC carries 70 MOSFETs (66 trim switches and 4 reset switches), each drawn device its own instance, against 41 in the schematic before the DAC was drawn. By the figure of 0.1 CPU second per MOSFET and simulated microsecond, a microsecond of the whole converter should cost about 3 CPU seconds more, which has not been measured.
 
 ## Documents
 
