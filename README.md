@@ -61,7 +61,7 @@ The model rows (model_sndr, model_agreement and the stretch DNL row) and the con
 
 sar_dac is drawn by `layout/sar_dac.tcl` in Magic from the kit's generators (cap_mim_m3_1 units and nfet_01v8 switches), and `make layout` writes `build/gds/sar_dac.gds`. The P array sits on the left and the N replica mirrors it on the right, each in a grid of 26 by 12 units at 4.8 um by 6.2 um inside a ring of dummies. The MSB row lies at the top edge, symmetric about the centre column, with a row of dummies below it that holds the bridge, so no bottom-plate track runs under or beside the MSB node. The LSB segment and Cd2's fixed part fill the rows below, point-symmetric about their own centre on the same column, and the trim bank lies beside them. Top plates run on metal 4 along the rows, the LSB node joins them down one gap between the LSB block and the trim bank, and bottom plates reach their buses on metal 2 tracks under the units. Each trim unit shares its bottom plate with its series units and nothing else, and its own switch sits under that plate. `make layout-plot` draws `doc/sar_dac_layout.png`.
 
-The extracted DAC is what every bench of `signoff/soatrim.toml` simulates, and `signoff/sar_dac.toml` holds it to the specification's 0.25 LSB after trim at every corner, with DRC, LVS and a layout fault (`tests/faults/dac_lsb_unit_wrong_bus.patch`, caught by LVS). The figures below come from the extracted DAC with the drivers' schematic, at the kit's corners with no mismatch unless a row says so.
+The extracted DAC is what every bench of `signoff/soatrim.toml` simulates, and `signoff/sar_dac.toml` holds it to the specification's 0.25 LSB after trim at every corner, with DRC, LVS and a layout fault (`tests/faults/dac_lsb_unit_wrong_bus.patch`, caught by LVS). The figures below come from the extracted DAC with the drivers' schematic, at the kit's corners with no mismatch unless a row says so. They were made on commit bf9a481's layout by `signoff sim signoff/soatrim.toml dac_trim --corner typical -j 1` (with its ten draws), the same at slow_cold and fast_hot with `--samples 0`, and `signoff run signoff/sar_dac.toml -j 1`, which gave the same three corner values.
 
 | Figure | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
