@@ -406,11 +406,15 @@ foreach net {VSS VCM} {
     rect m3 $left $low $right $high
     tag $net m3 $left [expr {($low + $high) / 2.0}]
 }
+# the lsb buses stop short of the lsb node's spine, which comes down past their ends to its reset switch
+set spine_p [expr {[lindex $p_columns $spine_after] + 1.7}]
+set spine_n [expr {[lindex $n_columns $spine_after] - 1.7}]
 foreach bit {9 8 7 6 5 4 3 2 1 0} {
+    set ends [expr {$bit >= 6 ? [list $middle_p $middle_n] : [list $spine_p $spine_n]}]
     lassign [bus BP$bit] low high
-    rect m3 $left $low $middle_p $high
+    rect m3 $left $low [lindex $ends 0] $high
     tag BP$bit m3 $left [expr {($low + $high) / 2.0}]
-    rect m3 $middle_n $low $right $high
+    rect m3 [lindex $ends 1] $low $right $high
     tag BN$bit m3 $right [expr {($low + $high) / 2.0}]
 }
 # TS line under both rows

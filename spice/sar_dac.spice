@@ -94,7 +94,7 @@ xcp1_2 lsbp BP1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcp0_1 lsbp BP0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * p cd2 fixed part
-* 37 cu put the best code at typical on 63 with the extracted cp3 of 0.57 cu (dac_trim, extracted, typical)
+* 37 cu put the best code at typical on 63 with the extracted cp3 of 0.60 cu (dac_trim, extracted, typical)
 xcpd_1 lsbp VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcpd_2 lsbp VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcpd_3 lsbp VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2

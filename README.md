@@ -59,24 +59,24 @@ The model rows (model_sndr, model_agreement and the stretch DNL row) and the con
 
 ## Drawn DAC
 
-sar_dac is drawn by `layout/sar_dac.tcl` in Magic from the kit's generators (cap_mim_m3_1 units and nfet_01v8 switches), and `make layout` writes `build/gds/sar_dac.gds`. The P array sits on the left and the N replica mirrors it on the right, each in a grid of 26 by 12 units at 4.8 um by 6.2 um inside a ring of dummies. The MSB row lies at the top edge, symmetric about the centre column, with a row of dummies below it that holds the bridge, so no bottom-plate track runs under or beside the MSB node. The LSB segment and Cd2's fixed part fill the rows below, point-symmetric about their own centre on the same column, and the trim bank lies beside them. Top plates run on metal 4 along the rows, the LSB node joins them down one gap between the LSB block and the trim bank, and bottom plates reach their buses on metal 2 tracks under the units. Each trim unit shares its bottom plate with its series units and nothing else, and its own switch sits under that plate. `make layout-plot` draws `doc/sar_dac_layout.png`.
+sar_dac is drawn by `layout/sar_dac.tcl` in Magic from the kit's generators (cap_mim_m3_1 units and nfet_01v8 switches), and `make layout` writes `build/gds/sar_dac.gds`. The P array sits on the left and the N replica mirrors it on the right, each in a grid of 26 by 12 units at 4.8 um by 6.2 um inside a ring of dummies. The MSB row lies at the top edge, symmetric about the centre column, with a row of dummies below it that holds the bridge, so no bottom-plate track runs under or beside the MSB node. The LSB segment and Cd2's fixed part fill the rows below, point-symmetric about their own centre on the same column, and the trim bank lies beside them. Top plates run on metal 4 along the rows, the LSB node joins them down one gap between the LSB block and the trim bank, and bottom plates reach their buses on metal 2 tracks under the units. The LSB buses stop short of the spine, which comes down past their ends to the LSB node's reset switch. Each trim unit shares its bottom plate with its series units and nothing else, and its own switch sits under that plate. `make layout-plot` draws `doc/sar_dac_layout.png`.
 
-The extracted DAC is what every bench of `signoff/soatrim.toml` simulates, and `signoff/sar_dac.toml` holds it to the specification's 0.25 LSB after trim at every corner, with DRC, LVS and a layout fault (`tests/faults/dac_lsb_unit_wrong_bus.patch`, caught by LVS). The figures below come from the extracted DAC with the drivers' schematic, at the kit's corners with no mismatch unless a row says so. They were made on commit bf9a481's layout by `signoff sim signoff/soatrim.toml dac_trim --corner typical -j 1` (with its ten draws), the same at slow_cold and fast_hot with `--samples 0`, and `signoff run signoff/sar_dac.toml -j 1`, which gave the same three corner values.
+The extracted DAC is what every bench of `signoff/soatrim.toml` simulates, and `signoff/sar_dac.toml` holds it to the specification's 0.25 LSB after trim at every corner, with DRC, LVS and a layout fault (`tests/faults/dac_lsb_unit_wrong_bus.patch`, caught by LVS). The figures below come from the extracted DAC with the drivers' schematic, at the kit's corners with no mismatch unless a row says so. They were made by `signoff sim signoff/soatrim.toml dac_trim --corner typical -j 1` (with its ten draws), the same at slow_cold and fast_hot with `--samples 0`, and `signoff run signoff/sar_dac.toml -j 1`, which gave the same three corner values.
 
 | Figure | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
 | area | 24012 um2 | | | `signoff run signoff/sar_dac.toml` |
-| Cp3, extracted, printed by dac_trim | 13.6 fF (0.57 Cu) | 13.8 fF (0.50 Cu) | 13.5 fF (0.67 Cu) | dac_trim |
+| Cp3, extracted, printed by dac_trim | 14.2 fF (0.60 Cu) | 14.5 fF (0.52 Cu) | 14.1 fF (0.70 Cu) | dac_trim |
 | trim code found at typical and held | 63 | | | dac_trim |
-| dac_trimmed_error | 0.086 LSB | 0.140 LSB | 0.016 LSB | dac_trim |
-| dac_trimmed_error_mismatch (10 draws, code per draw) | 0.036 to 0.087 LSB | | | dac_trim |
-| dac_untrimmed_error (mid code 64) | -0.018 LSB | 0.042 LSB | -0.094 LSB | dac_trim |
-| held-code drift | | +0.054 LSB | -0.070 LSB | dac_trim |
-| unit_capacitor | 23.79 fF | 27.80 fF | 20.19 fF | dac_trim |
-| trim_reach_low, trim_reach_high | 7.66, 7.57 Cu | 7.82, 7.50 Cu | 7.47, 7.67 Cu | dac_trim |
+| dac_trimmed_error | 0.074 LSB | 0.130 LSB | 0.002 LSB | dac_trim |
+| dac_trimmed_error_mismatch (10 draws, code per draw, 61 to 64) | 0.024 to 0.107 LSB | | | dac_trim |
+| dac_untrimmed_error (mid code 64) | -0.030 LSB | 0.032 LSB | -0.108 LSB | dac_trim |
+| held-code drift | | +0.056 LSB | -0.072 LSB | dac_trim |
+| unit_capacitor | 23.79 fF | 27.81 fF | 20.19 fF | dac_trim |
+| trim_reach_low, trim_reach_high | 7.64, 7.60 Cu | 7.80, 7.52 Cu | 7.44, 7.70 Cu | dac_trim |
 | trim_step | 0.161 Cu | 0.156 Cu | 0.168 Cu | dac_trim |
 
-Cp3 is the LSB node at full trim code, found from the simulated weights, less its 133 MIM units, so it holds everything on the node that is not a MIM unit, the reset switch's junction included. Under mismatch it also carries the bridge's mismatch 64 times over, and the ten draws read 0.38 to 0.75 Cu. Each unit also couples about 1.3 to 1.5 fF from its top-plate metal to its own bottom plate, which acts as part of the unit. The converter benches (adc_dc, adc_ripple, adc_power, comp_delay, sample_tau) have not been run on the extracted DAC.
+Cp3 is the LSB node at full trim code, found from the simulated weights, less its 133 MIM units, so it holds everything on the node that is not a MIM unit, the reset switch's junction included. Under mismatch it also carries the bridge's mismatch 64 times over, and the ten draws read 0.41 to 0.77 Cu. Each unit also couples about 1.3 to 1.5 fF from its top-plate metal to its own bottom plate, which acts as part of the unit. The converter benches (adc_dc, adc_ripple, adc_power, comp_delay, sample_tau) have not been run on the extracted DAC.
 
 ## Sign-off
 
@@ -100,7 +100,7 @@ One simulated microsecond of the whole converter (every block on transistors, th
 
 The whole `signoff run` of `bash .ci/run` on commit d0937b2, on 8 cores, took 93 minutes (00:13 to 01:46) and ended in SIGNOFF FAIL, because adc_dc and adc_ripple at slow_cold had not finished within their 60-minute limit. Their limit is now 100 minutes and the ripple sweep is shorter, but that configuration has not yet been run whole. adc_ripple dominates it (three corners and four mismatch draws, each with a 28-point delay sweep and five runs of eight conversions), followed by adc_dc, which finds the trim code at typical at every corner. This is well beyond the 30 minutes that CI aims at, and a machine with 2 cores would need about four times as long.
 
-`signoff run signoff/sar_dac.toml -j 1` took 3 min 10 s and 304 CPU seconds on 8 cores: DRC 14, LVS 3 and extraction 3 CPU seconds (each timed alone), dac_trim about 90 CPU seconds a corner, and the layout fault 4 s. The extracted DAC carries 70 MOSFETs (66 trim switches and 4 reset switches), each drawn device its own instance, against 41 in the schematic before the DAC was drawn. By the figure of 0.1 CPU second per MOSFET and simulated microsecond, a microsecond of the whole converter should cost about 3 CPU seconds more, which has not been measured.
+`signoff run signoff/sar_dac.toml -j 1` took 3 min 6 s and 305 CPU seconds on 8 cores: DRC 14, LVS 3 and extraction 3 CPU seconds (each timed alone), dac_trim about 90 CPU seconds a corner, and the layout fault 4 s. The ten-draw dac_trim run at typical took 7 min 22 s and 776 CPU seconds with `-j 1`. The extracted DAC carries 70 MOSFETs (66 trim switches and 4 reset switches), each drawn device its own instance, against 41 in the schematic before the DAC was drawn. By the figure of 0.1 CPU second per MOSFET and simulated microsecond, a microsecond of the whole converter should cost about 3 CPU seconds more, which has not been measured.
 
 ## Documents
 
