@@ -76,7 +76,7 @@ The extracted DAC is what every bench of `signoff/soatrim.toml` simulates, and `
 | trim_reach_low, trim_reach_high | 7.64, 7.60 Cu | 7.80, 7.52 Cu | 7.44, 7.70 Cu | dac_trim |
 | trim_step | 0.161 Cu | 0.156 Cu | 0.168 Cu | dac_trim |
 
-Cp3 is the LSB node at full trim code, found from the simulated weights, less its 133 MIM units, so it holds everything on the node that is not a MIM unit, the reset switch's junction included. Under mismatch it also carries the bridge's mismatch 64 times over, and the ten draws read 0.41 to 0.77 Cu. Each unit also couples about 1.3 to 1.5 fF from its top-plate metal to its own bottom plate, which acts as part of the unit. The converter benches (adc_dc, adc_ripple, adc_power, comp_delay, sample_tau) have not been run on the extracted DAC.
+Cp3 is the LSB node at full trim code, found from the simulated weights, less its 133 MIM units, so it holds everything on the node that is not a MIM unit, the reset switch's junction included. Under mismatch it also carries the bridge's mismatch 64 times over, and the ten draws read 0.41 to 0.77 Cu. Each unit also couples about 1.3 to 1.5 fF from its top-plate metal to its own bottom plate, which acts as part of the unit. comp_delay at slow_cold, run on the extracted DAC by `signoff sim signoff/soatrim.toml comp_delay --corner slow_cold`, decided in 4.63 ns (57 CPU seconds). The other benches that hold the whole converter (adc_dc, adc_ripple, adc_power, sample_tau) have not been run on the extracted DAC.
 
 ## Sign-off
 
