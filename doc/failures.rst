@@ -36,4 +36,19 @@ The first whole sign-off run took 93 minutes on 8 cores and failed, because adc_
 Comparator offset from kickback at fast_hot
 -------------------------------------------
 
-comp_delay at fast_hot decided +0.995 mV low after a low decision. A search of the threshold on the schematic found it at +2.16 mV after a low decision and +2.16 mV after a high one, and the comparator alone, driven from ideal sources, decided within 0.02 mV of zero, so the comparator carried no memory from one decision into the next. The error was an offset made by kickback. When the preamp tail turns on, the channel charge of the input pair lifts both floating top plates by about 50 mV. The P array's sampled plate at VREF and the N array's plate at VSS are held through a PMOS and an NMOS driver that are matched at typical but not at fast_hot, so the plates recover at different rates and the top-plate difference swings by about -5 mV for a few hundred picoseconds, during which the preamp integrated it. The preamp reset is now released four slow inverters (0.5 um gates) after the tail turns on, so the integration starts once the plates have settled. The threshold at fast_hot is now +0.41 mV (schematic, threshold search on the comp_delay circuit). The VDDA current at typical rose from 7.05 uA to 8.95 uA, because the pair conducts into the reset switches during the delay, and the decision at slow_cold from 4.63 ns to 5.23 ns.
+comp_delay at fast_hot decided +0.995 mV low after a low decision. A search of the threshold on the schematic found it at +2.16 mV after a low decision and +2.16 mV after a high one, and the comparator alone, driven from ideal sources, decided within 0.02 mV of zero, so the comparator carried no memory from one decision into the next. The error was an offset made by kickback. When the preamp tail turns on, the channel charge of the input pair lifts both floating top plates by about 50 mV. The P array's sampled plate at VREF and the N array's plate at VSS are held through a PMOS and an NMOS driver that are matched at typical but not at fast_hot, so the plates recover at different rates and the top-plate difference swings by about -5 mV for a few hundred picoseconds, during which the preamp integrated it. The preamp reset is now released four slow inverters (0.5 um gates) after the tail turns on, so the integration starts once the plates have settled. With the schematic in the comp_delay circuit, the threshold found by that search is now +0.52 mV at fast_hot, +0.03 mV at typical and -0.09 mV at slow_cold, so a 0.2 mV residue is decided correctly at typical and slow_cold but not at fast_hot. The VDDA current of adc_power at typical rose from 7.05 uA to 8.95 uA, because the pair conducts into the reset switches during the delay.
+
+Layout script placed every terminal at the device centre
+--------------------------------------------------------
+
+The first comparator layout had over 3000 Magic DRC errors, most of them vias overlapping the gate contacts. The script finds each device's drain, source and gate contacts from the generated cell's metal 1 and sorts the shapes by comparing their height with half the device width. Tcl divided the integer widths (1 and 2 um) as integers, so half the width was zero and the stripes were taken for gate contacts. The division is now in floating point.
+
+Notches where a via met a track end
+-----------------------------------
+
+Magic and the KLayout deck reported metal 3 spacing errors between a metal 3 via pad and a trunk via pad 0.05 um apart on the same track. Both pads were 0.4 um tall on a 0.3 um track, so the metal between them formed a notch. Tracks are now 0.4 um wide, the height of the pads.
+
+Drawn comparator decides 1 mV the wrong way
+-------------------------------------------
+
+The first extracted comparator decided +1 mV or -1 mV wrongly in comp_delay at every corner, and took about 12 ns at slow_cold where the schematic takes 4.9 ns. The channel router gives the internal nets 15 to 45 fF of wiring (tail 45 fF, dp and dn 38 fF each, the latch nodes 27 fF), against the 1 to 3 fF of the estimates. In the first routing the track of q ran beside INN with 1.5 fF between them, so each decision left about 6 mV on the floating N top plate until the next sampling, and CLK coupled 0.4 fF into INP and 0.1 fF into INN. The input tracks now run between two VDDA shields and no trunk crosses them, which brings every switching net below 0.21 fF on INP and INN. The pairs of the latch and preamp now take their tracks first, nearest the rows, with an empty track between pairs, and other trunks keep 2.5 um from theirs. A threshold search on the extracted netlist at slow_cold (the comp_delay circuit, six steps of bisection) still finds -1.81 mV after a low decision and -1.69 mV after a high one. With the wiring capacitors between dp or dn and any switching net removed from the netlist of the previous routing, the same search found -0.81 and -0.56 mV, and with only those to idle and busy removed from the present one, -1.19 and -1.06 mV, so the offset comes from the preamp outputs' coupling to the nets that move while the latch regenerates. In comp_delay the extracted comparator decides one of its four strobes wrongly at every corner, and its positive decision takes 12.6 ns at slow_cold, 7.0 ns at typical and 5.0 ns at fast_hot. This failure is open.

@@ -41,17 +41,17 @@ xm19 dn clear VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * reset release delay
 * the tail's turn-on kicks both top plates up by about 50 mV, and the plate drivers of the two
 * arrays absorb it at different rates, so for a few hundred ps the kick is partly differential
-* (2 mV of offset at fast_hot). The reset is released four slow inverters after the tail starts,
-* so the preamp integrates only once the plates have settled. 0.5 um gates give about 0.3 ns at
-* fast_hot.
+* (2 mV of offset at fast_hot). The reset is released four inverters after the tail starts, so
+* the preamp integrates only once the plates have settled. Three 0.5 um stages set the delay and
+* the last one drives the reset gates and their wire.
 xm47 release1 idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm48 release1 idle VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm49 release2 release1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm50 release2 release1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm51 release3 release2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm52 release3 release2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm53 clear release3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm54 clear release3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm53 clear release3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm54 clear release3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch inputs, 0.3 um long so their offset over the preamp gain stays near 1 mV
 xm20 ap dp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -98,23 +98,4 @@ xm43 n4 q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * output buffer, 1 and 2 um for a kit cell input and its wire
 xm44 OUT qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm45 OUT qb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire-load estimates
-cw_idle idle VSS 2f
-cw_clear clear VSS 1f
-cw_busy busy VSS 1f
-cw_tail tail VSS 3f
-cw_dp dp VSS 2f
-cw_dn dn VSS 2f
-cw_ap ap VSS 0.5f
-cw_an an VSS 0.5f
-cw_lp lp VSS 1f
-cw_ln ln VSS 1f
-cw_lpb lpb VSS 1f
-cw_lnb lnb VSS 1f
-cw_reset_n reset_n VSS 1f
-cw_set_n set_n VSS 1f
-cw_q q VSS 1f
-cw_qb qb VSS 1f
-cw_out OUT VSS 2f
 .ends
