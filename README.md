@@ -81,7 +81,7 @@ The whole `signoff run` of `bash .ci/run` on commit d0937b2, on 8 cores, took 93
 
 ## Layout
 
-The comparator is drawn by `layout/sar_comp.tcl` from the kit's device generators in Magic, with the input pair common-centroid, the latch and its loads mirrored about the pair, and the two integration capacitors below. `make` writes build/gds/sar_comp.gds and `make sar-comp-png` draws doc/sar_comp_layout.png from it. signoff/sar_comp.toml checks its DRC, LVS and extracted decision time.
+The comparator is drawn by `layout/sar_comp.tcl` from the kit's device generators in Magic, with the input pair common-centroid, the latch and its loads mirrored about the pair, and the two integration capacitors below. `make` writes build/gds/sar_comp.gds and `make sar-comp-png` draws doc/sar_comp_layout.png from it. signoff/sar_comp.toml checks its DRC, LVS and extracted decision time. The extraction does not yet decide 1 mV correctly, so the converter benches of signoff/soatrim.toml still simulate the comparator's schematic (doc/failures.rst).
 
 ## Documents
 
