@@ -4,6 +4,7 @@ PYTHON ?= python3
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT ?= klayout
 # a python with the klayout module draws the layout picture
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
@@ -15,7 +16,7 @@ build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ rtl/sar_ctrl.sv
 
-layout: build/gds/sar_dac.gds
+layout: build/gds/sar_dac.gds sar-comp-gds
 
 # the kit's device generators draw the units and switches; magic writes its gds in the working folder
 build/gds/sar_dac.gds: layout/sar_dac.tcl
@@ -55,7 +56,15 @@ crossed: rtl
 	done; \
 	exit $$status
 
+sar-comp-gds: build/gds/sar_comp.gds
+
+build/gds/sar_comp.gds: layout/sar_comp.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sar_comp.tcl
+
+sar-comp-png: build/gds/sar_comp.gds
+	$(KLAYOUT) -zz -r layout/sar_comp_png.py -rd gds=$< -rd png=doc/sar_comp_layout.png
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-.PHONY: all rtl layout layout-plot test logic-bench logic-reset crossed
+.PHONY: all rtl layout layout-plot test logic-bench logic-reset crossed sar-comp-gds sar-comp-png

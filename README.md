@@ -78,6 +78,8 @@ The extracted DAC is what every bench of `signoff/soatrim.toml` simulates, and `
 
 Cp3 is the LSB node at full trim code, found from the simulated weights, less its 133 MIM units, so it holds everything on the node that is not a MIM unit, the reset switch's junction included. Under mismatch it also carries the bridge's mismatch 64 times over, and the ten draws read 0.41 to 0.77 Cu. Each unit also couples about 1.3 to 1.5 fF from its top-plate metal to its own bottom plate, which acts as part of the unit. comp_delay at slow_cold, run on the extracted DAC by `signoff sim signoff/soatrim.toml comp_delay --corner slow_cold`, decided in 4.63 ns (57 CPU seconds). The other benches that hold the whole converter (adc_dc, adc_ripple, adc_power, sample_tau) have not been run on the extracted DAC.
 
+The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and every extracted-layout figure are not built yet and stand in `signoff/pending` with the layouts and the two faults that wait for them. The mismatch draws of adc_ripple exceed the 0.5 LSB stretch goal in one draw (0.625 LSB). comp_delay at fast_hot is not a row of the specification and was not run there. The comparator's offset at fast_hot, made by its kickback through the plate drivers, is now held to +0.52 mV by a delayed preamp reset (doc/failures.rst), and comp_delay decides all four strobes at every corner on the schematic (4.91 ns at slow_cold, 2.36 ns at typical, 1.52 ns at fast_hot, `signoff sim signoff/soatrim.toml comp_delay --schematic`). Its drawn layout does not yet decide 1 mV correctly.
+
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command that must be installed on the machine (`signoff help`). It runs every bench of `signoff/soatrim.toml` at the typical, slow_cold and fast_hot corners and in short fixed-seed mismatch runs, and holds each figure to the locked rows of `signoff/soatrim.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then every row, cell, layout and fault that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints.
@@ -101,6 +103,10 @@ One simulated microsecond of the whole converter (every block on transistors, th
 The whole `signoff run` of `bash .ci/run` on commit d0937b2, on 8 cores, took 93 minutes (00:13 to 01:46) and ended in SIGNOFF FAIL, because adc_dc and adc_ripple at slow_cold had not finished within their 60-minute limit. Their limit is now 100 minutes and the ripple sweep is shorter, but that configuration has not yet been run whole. adc_ripple dominates it (three corners and four mismatch draws, each with a 28-point delay sweep and five runs of eight conversions), followed by adc_dc, which finds the trim code at typical at every corner. This is well beyond the 30 minutes that CI aims at, and a machine with 2 cores would need about four times as long.
 
 `signoff run signoff/sar_dac.toml -j 1` took 3 min 6 s and 305 CPU seconds on 8 cores: DRC 14, LVS 3 and extraction 3 CPU seconds (each timed alone), dac_trim about 90 CPU seconds a corner, and the layout fault 4 s. The ten-draw dac_trim run at typical took 7 min 22 s and 776 CPU seconds with `-j 1`. The extracted DAC carries 70 MOSFETs (66 trim switches and 4 reset switches), each drawn device its own instance, against 41 in the schematic before the DAC was drawn. By the figure of 0.1 CPU second per MOSFET and simulated microsecond, a microsecond of the whole converter should cost about 3 CPU seconds more, which has not been measured.
+
+## Layout
+
+The comparator is drawn by `layout/sar_comp.tcl` from the kit's device generators in Magic, with the input pair common-centroid, the latch and its loads mirrored about the pair, and the two integration capacitors below. `make` writes build/gds/sar_comp.gds and `make sar-comp-png` draws doc/sar_comp_layout.png from it. signoff/sar_comp.toml checks its DRC, LVS and extracted decision time. The extraction does not yet decide 1 mV correctly, so the converter benches of signoff/soatrim.toml still simulate the comparator's schematic (doc/failures.rst).
 
 ## Documents
 
