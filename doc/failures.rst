@@ -89,3 +89,8 @@ Drawn comparator decides 1 mV the wrong way
 -------------------------------------------
 
 The first extracted comparator decided +1 mV or -1 mV wrongly in comp_delay at every corner, and took about 12 ns at slow_cold where the schematic takes 4.9 ns. The channel router gives the internal nets 15 to 45 fF of wiring (tail 45 fF, dp and dn 38 fF each, the latch nodes 27 fF), against the 1 to 3 fF of the estimates. In the first routing the track of q ran beside INN with 1.5 fF between them, so each decision left about 6 mV on the floating N top plate until the next sampling, and CLK coupled 0.4 fF into INP and 0.1 fF into INN. The input tracks now run between two VDDA shields and no trunk crosses them, which brings every switching net below 0.21 fF on INP and INN. The pairs of the latch and preamp now take their tracks first, nearest the rows, with an empty track between pairs, and other trunks keep 2.5 um from theirs. A threshold search on the extracted netlist at slow_cold (the comp_delay circuit, six steps of bisection) still finds -1.81 mV after a low decision and -1.69 mV after a high one. With the wiring capacitors between dp or dn and any switching net removed from the netlist of the previous routing, the same search found -0.81 and -0.56 mV, and with only those to idle and busy removed from the present one, -1.19 and -1.06 mV, so the offset comes from the preamp outputs' coupling to the nets that move while the latch regenerates. In comp_delay the extracted comparator decides one of its four strobes wrongly at every corner, and its positive decision takes 12.6 ns at slow_cold, 7.0 ns at typical and 5.0 ns at fast_hot. In adc_power at typical it raises the VDDA current from 8.24 uA (schematic) to 28.6 uA, which puts the analog current at 30.9 uA, over the specification's 30 uA. The converter benches therefore still simulate the schematic. This failure is open.
+
+Trim search refused large negative errors
+-----------------------------------------
+
+The production procedure refused a boundary error below about -2.5 LSB as unbounded, although the trim bank reaches about 3.7 LSB either way and a search setting sits 1 LSB further out. Eight inputs a side spaced 0.375 LSB reached only 3.2 LSB from the transition, and a negative step saturates the codes just above the transition at code T, which pulled the least-squares first guess towards zero so that the grid around it never reached the true step. The plan is now six inputs a side spaced 19/16 LSB, which reach 6.5 LSB with six distinct phases of a code, and the grid follows the best-fitting set outwards for up to three moves before it refuses. On synthetic codes the estimate is within 0.2 LSB of the true error up to 1.5 LSB and within 0.6 LSB out to 4.8 LSB, at every input phase.
