@@ -7,7 +7,8 @@ adc_power: average analog and reference current over four frames
 .include ../spice/sar_adc.spice
 .param vdd=1.8 vref=1.2
 .param period={1u/13}
-.option klu reltol=1e-4
+* reltol as in the converter benches, where decisions follow the residue to 0.2 mV
+.option klu reltol=3e-4
 
 * bench sources
 vsupa vdda_src 0 {vdd}
@@ -18,13 +19,15 @@ vrefs vref_src 0 {vref}
 rrefs vref_src VREF 10
 vins vin_src 0 0.6
 rins vin_src VIN 50
-vclk clk_src 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
+vclk clk_src 0 pulse(0 {vdd} 1n 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_src CLK 50
-* the top plates and LSB nodes start at VCM, where the reset before the run leaves them
-.ic v(xadc.topp)={vref/2} v(xadc.topn)={vref/2} v(xadc.xdac.lsbp)={vref/2} v(xadc.xdac.lsbn)={vref/2}
+* start in the tracking state, where reset and every frame leave the arrays and VCM
+.ic v(xadc.vcm)={vref/2} v(xadc.topp)={vref/2} v(xadc.topn)={vref/2} v(xadc.xdac.lsbp)={vref/2} v(xadc.xdac.lsbn)={vref/2}
+.ic v(xadc.bp9)=0.6 v(xadc.bp8)=0.6 v(xadc.bp7)=0.6 v(xadc.bp6)=0.6 v(xadc.bp5)={vref}
+.ic v(xadc.bp4)=0 v(xadc.bp3)=0 v(xadc.bp2)=0 v(xadc.bp1)=0 v(xadc.bp0)=0
 
-* reset edge at 3 ns, since d_cosim gives no edge at time 0
-vrst RST_N 0 pwl(0 {vdd} 2n {vdd} 3n 0 {0.75*period} 0 {0.75*period+1n} {vdd})
+* d_cosim gives the controller no edge at time 0, so RST_N falls at 0.2 ns; frame 0 starts at the third clock fall
+vrst RST_N 0 pwl(0 {vdd} 0.1n {vdd} 0.2n 0 {1n+period/4} 0 {2n+period/4} {vdd})
 vtrim6 TRIM6 0 {vdd}
 vtrim5 TRIM5 0 0
 vtrim4 TRIM4 0 0
@@ -49,11 +52,13 @@ cl2 DOUT2 0 10f
 cl1 DOUT1 0 10f
 cl0 DOUT0 0 10f
 
-* frames 2 to 5, after the reset frame and one settling frame
-.tran 1n {period*(1+13*5)}
-.meas tran vdda_avg avg i(vsupa) from={period*(1+13)} to={period*(1+13*5)}
-.meas tran vref_avg avg i(vrefs) from={period*(1+13)} to={period*(1+13*5)}
-.meas tran vddd_avg avg i(vsupd) from={period*(1+13)} to={period*(1+13*5)}
+.param frame0={1n+period*2.5}
+
+* frames 1 to 4, after one settling frame
+.tran 1n {frame0+period*13*5}
+.meas tran vdda_avg avg i(vsupa) from={frame0+period*13} to={frame0+period*13*5}
+.meas tran vref_avg avg i(vrefs) from={frame0+period*13} to={frame0+period*13*5}
+.meas tran vddd_avg avg i(vsupd) from={frame0+period*13} to={frame0+period*13*5}
 .meas tran analog_current_ua param='-(vdda_avg+vref_avg)*1e6'
 .meas tran vdda_current_ua param='-vdda_avg*1e6'
 .meas tran vref_current_ua param='-vref_avg*1e6'

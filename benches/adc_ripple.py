@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from soatrim import converter, dc, ripple, spice
 
-WORKERS = 4
 TRIM_CODE = 64
 # 1 ns steps over the 27.03 ns ripple period
 SWEEP_DELAYS = [step * 1e-9 for step in range(28)]
@@ -17,19 +14,20 @@ CONVERSION_DELAYS = 4
 
 def main():
     folder = spice.work_folder()
+    cpu = simulated = 0.0
+
     # the MSB decision holds the sampling instant, where coupling that only the P side sees lands
     probes = ripple.decision_probes(edges=(4,))
     start = dc.volts_at(512)
-
-    def sweep(delay):
+    swept = {}
+    for delay in [None, *SWEEP_DELAYS]:
         wave = None if delay is None else converter.Ripple(delay)
         name = "sweep_clean" if delay is None else f"sweep_{delay * 1e9:04.1f}ns"
-        return converter.probe([start], TRIM_CODE, folder, name, probes, ripple=wave)
-
-    # the first decision at each delay, over a whole ripple period
-    with ThreadPoolExecutor(WORKERS) as pool:
-        clean, *swept = pool.map(sweep, [None, *SWEEP_DELAYS])
-    disturbance = {delay: ripple.disturbance(clean, values) for delay, values in zip(SWEEP_DELAYS, swept)}
+        swept[delay], seconds = converter.probe([start], TRIM_CODE, folder, name, probes, ripple=wave)
+        cpu += seconds
+        simulated += max(at for _, _, at in probes) + 2e-9
+    clean = swept.pop(None)
+    disturbance = {delay: ripple.disturbance(clean, values) for delay, values in swept.items()}
     worst = ripple.worst_delays(disturbance, CONVERSION_DELAYS)
     print(f"sweep_worst_mv = {disturbance[worst[0]] * 1e3:.4f}")
     for rank, delay in enumerate(worst):
@@ -37,19 +35,23 @@ def main():
 
     # eight mid-scale conversions, clean and at the worst delays
     inputs = dc.group(start)
-
-    def convert(delay):
+    means = {}
+    for delay in [None, *worst]:
         wave = None if delay is None else converter.Ripple(delay)
         name = "eight_clean" if delay is None else f"eight_{delay * 1e9:04.1f}ns"
-        return converter.convert(inputs, TRIM_CODE, folder, name, ripple=wave)
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        clean, *rippled = pool.map(convert, [None, *worst])
-    shifts = [ripple.mean_shift(clean, codes) for codes in rippled]
+        run = converter.convert(inputs, TRIM_CODE, folder, name, ripple=wave)
+        cpu += run.cpu
+        simulated += run.simulated
+        means[delay] = run.codes
+        print(f"* {name} VCM - VREF/2 at each sampling instant: "
+              f"{' '.join(f'{value * 1e3:+.2f}' for value in run.vcm_error)} mV")
+    clean = means.pop(None)
+    shifts = [ripple.mean_shift(clean, codes) for codes in means.values()]
     for delay, shift in zip(worst, shifts):
         print(f"* ripple delay {delay * 1e9:.1f} ns: mean shift {shift:+.3f} LSB")
     print(f"clean_mean_code = {sum(clean) / len(clean):.3f}")
     print(f"shift_lsb = {max(abs(shift) for shift in shifts):.4f}")
+    print(f"* {simulated * 1e6:.2f} us simulated in {cpu:.0f} s CPU, {cpu / (simulated * 1e6):.2f} s/us")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -375,26 +374,21 @@ def main():
     typical = header if at_typical else spice.typical_header(folder)
     bit_codes = [0] + [1 << bit for bit in range(TRIM_BITS)]
 
-    # weights at mid code, bits and the unit pair here, search codes at typical
-    with ThreadPoolExecutor(2) as pool:
-        if at_typical:
-            here = pool.submit(simulate, [MID_CODE, *SEARCH_CODES], ["full"], folder, "full", header)
-            there = here
-        else:
-            there = pool.submit(simulate, list(SEARCH_CODES), ["full"], folder, "search_typical", typical)
-            here = pool.submit(simulate, [MID_CODE], ["full"], folder, "full", header)
-        bits = pool.submit(simulate, bit_codes, ["bits"], folder, "bits", header)
-        pair = pool.submit(simulate, [MID_CODE], ["pair"], folder, "pair", header)
-        full, searched, bits, pair = here.result(), there.result(), bits.result(), pair.result()
+    # weights at mid code, bits and the unit pair here, search codes at typical, one run at a time
+    if at_typical:
+        full = searched = simulate([MID_CODE, *SEARCH_CODES], ["full"], folder, "full", header)
+    else:
+        searched = simulate(list(SEARCH_CODES), ["full"], folder, "search_typical", typical)
+        full = simulate([MID_CODE], ["full"], folder, "full", header)
+    bits = simulate(bit_codes, ["bits"], folder, "bits", header)
+    pair = simulate([MID_CODE], ["pair"], folder, "pair", header)
 
     # code chosen at typical and held
     chosen = search(searched, folder, "search", vref)
     runs = [(full, "chosen", header)] + ([] if at_typical else [(searched, "chosen_typical", typical)])
-    with ThreadPoolExecutor(2) as pool:
-        jobs = [(found, pool.submit(simulate, [chosen.code], ["full"], folder, name, corner))
-                for found, name, corner in runs if chosen.code not in found]
-        for found, job in jobs:
-            found.update(job.result())
+    for found, name, corner in runs:
+        if chosen.code not in found:
+            found.update(simulate([chosen.code], ["full"], folder, name, corner))
 
     # trim bank from the bit codes
     ratio = unit_ratio(full[MID_CODE]["steps"])

@@ -32,3 +32,13 @@ Converter benches past their time limit at slow_cold
 ----------------------------------------------------
 
 The first whole sign-off run took 93 minutes on 8 cores and failed, because adc_dc and adc_ripple at slow_cold had not finished within 60 minutes. Every command bench starts up to four ngspice runs at once, so the machine carried about 30 simulations on 8 cores, and the tightened tolerance had made each run half as long again. The ripple sweep now reads only the MSB decision at each delay, which cuts each of its 28 runs from 1.38 us to 0.5 us of simulated time, and both benches get 100 minutes.
+
+Converter benches converted with VCM low and drifting
+-----------------------------------------------------
+
+A waveform run of adc_dc's fit_low deck at typical showed VCM at 0.457 V after the reset at 3 ns, 0.52 V once the first tracking pattern put plate 5 at VREF, and 0.537 V at 2.3 us, so every converter bench converted with VCM 60 to 140 mV low and moving from frame to frame. The controller's outputs start at 0 in d_cosim, which puts every P bottom plate at VREF, and the reset then pulled every plate to VSS while the top plates and LSB nodes were tied to VCM, so their charge went into the 8.1 pF decoupling, which the divider restores with a time constant of about 5 us. The controller's reset now holds the tracking pattern with the sampling gates on, the benches start every array node and VCM in that state with initial conditions, and RST_N falls at 0.2 ns, so VCM sits within 1 mV of VREF/2 at every sampling instant that no large input step precedes.
+
+Converter benches overloaded the machine
+----------------------------------------
+
+adc_dc, adc_ripple and dac_trim started two to four ngspice runs at once, although signoff counts one core for each run of a bench, and the load average reached 25 on 8 cores. The whole CI took 7.4 CPU-hours. Every bench now runs one ngspice at a time, and the converter decks run at reltol=3e-4 in place of 1e-4, which is about 30 % cheaper while every decision still follows the comparator input to well under 0.2 mV.

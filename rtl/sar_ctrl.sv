@@ -51,8 +51,8 @@ module sar_ctrl (
             pointer <= '0;
             primed  <= 1'b0;
             ts      <= 1'b1;
-            up_n    <= '1;
-            dn      <= '1;
+            up_n    <= TRACK_UP_N;
+            dn      <= TRACK_DN;
             dout    <= '0;
             eoc     <= 1'b0;
         end else begin
@@ -95,11 +95,13 @@ module sar_ctrl (
     end
 
     // sampling gates, rise 1 to rise 3
+    // Reset holds the tracking state, so the arrays and VCM rest where every frame leaves them and the
+    // first frame after reset draws no charge from VCM.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
-            sb <= 1'b0;
+            sb <= 1'b1;
         else
-            sb <= (step == 4'd0) || (step == 4'd1);
+            sb <= (step == 4'd0) || (step == 4'd1) || (step == LAST_STEP && !primed);
     end
 
 endmodule

@@ -2,15 +2,28 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 from . import spice
 
 PERIOD = 1e-6 / 13
 FRAME = 13 * PERIOD
-# the controller releases reset two clock falls after RST_N, so frame 0 starts at the third fall
-FIRST_FALL = 3 * PERIOD
+# the clock first falls half a period after its first rise at 1 ns, and the controller leaves reset two
+# falls later, so frame 0 starts at the third fall
+CLOCK_RISE = 1e-9
+CLOCK_FALL = CLOCK_RISE + PERIOD / 2
+FIRST_FALL = CLOCK_FALL + 2 * PERIOD
 VREF = 1.2
 LSB = VREF / 960
 OUTPUTS = ["eoc"] + [f"dout{bit}" for bit in range(9, -1, -1)]
+WATCHED = ["xadc.topp", "xadc.topn", "xadc.vcm", "vref"]
+# tracking pattern of the controller (bit 9 first): the MSB plates follow VIN, plate 5 sits at VREF
+TRACKING = [None] * 4 + ["{vref}"] + ["0"] * 5
+
+# The latch regenerates in a small fraction of a 1 ns step. At the default reltol the step control lets
+# it resolve against residues of up to 2 mV. At 3e-4 every decision follows the residue to well under
+# 0.2 mV (adc_dc prints decision_overlap_mv), at two thirds of the cost of 1e-4.
+OPTIONS = "klu reltol=3e-4"
 
 
 @dataclass
@@ -20,6 +33,15 @@ class Ripple:
     delay: float
     amplitude: float = 0.05
     frequency: float = 37e6
+
+
+@dataclass
+class Run:
+    codes: list
+    vcm_error: list
+    decisions: list
+    cpu: float
+    simulated: float
 
 
 def input_wave(inputs):
@@ -43,7 +65,7 @@ def supply_sources(ripple):
         lines += ["vripa vdda_dc vdda_src 0", "vripd vddd_dc vddd_src 0"]
     else:
         half = 0.5 / ripple.frequency
-        start = PERIOD + ripple.delay
+        start = CLOCK_FALL + ripple.delay
         for name in ("a", "d"):
             lines.append(f"vrip{name} vdd{name}_src vdd{name}_dc pulse({-ripple.amplitude / 2} {ripple.amplitude / 2} "
                          f"{start:.6e} 1n 1n {half - 1e-9:.6e} {2 * half:.6e})")
@@ -51,13 +73,27 @@ def supply_sources(ripple):
     return "\n".join(lines)
 
 
+def start_state(first_input):
+    """Initial conditions of the tracking state that the macro holds between conversions and in reset."""
+    nodes = {f"xadc.{node}": "{vref/2}" for node in ("vcm", "topp", "topn", "xdac.lsbp", "xdac.lsbn")}
+    for plate, level in zip(range(9, -1, -1), TRACKING):
+        nodes[f"xadc.bp{plate}"] = f"{first_input:.7f}" if level is None else level
+    return "\n".join(f".ic v({node})={level}" for node, level in nodes.items())
+
+
+def stop_time(count):
+    """Just after the EOC pulse of frame count - 1, which is published at fall 0 of the next frame."""
+    return FIRST_FALL + count * FRAME + 1.2 * PERIOD
+
+
 def deck(inputs, trim_code, folder, name, ripple=None, table="codes.txt", probes=(), stop=None):
     """probes: (name, expression, seconds) triples, each measured once and printed as name = value.
 
     The run ends after the last EOC unless stop (seconds) is given.
     """
-    stop = stop or FIRST_FALL + 13 * len(inputs) * PERIOD + 2 * PERIOD
-    saved = [f"v({name})" for name in OUTPUTS] + sorted({node for _, expression, _ in probes for node in _nodes(expression)})
+    stop = stop or stop_time(len(inputs))
+    written = [f"v({node})" for node in OUTPUTS + WATCHED]
+    saved = written + sorted({node for _, expression, _ in probes for node in _nodes(expression)} - set(written))
     expressions = list(dict.fromkeys(expression for _, expression, _ in probes))
     measures = "\n".join([f"let probe{index} = {expression}" for index, expression in enumerate(expressions)] +
                           [f"meas tran {name} find probe{expressions.index(expression)} at={seconds:.6e}"
@@ -67,9 +103,7 @@ def deck(inputs, trim_code, folder, name, ripple=None, table="codes.txt", probes
 .include {spice.STANDARD_CELLS}
 .include {top}
 .param vdd=1.8 vref=1.2
-* the latch regenerates in well under one 1 ns step, and at the default reltol the step control
-* lets it resolve the wrong way, so decks of the whole converter run at reltol=1e-4
-.option klu reltol=1e-4
+.option {OPTIONS}
 
 * bench sources
 {supply_sources(ripple)}
@@ -77,13 +111,14 @@ vrefs vref_src 0 {{vref}}
 rrefs vref_src VREF 10
 vins vin_src 0 pwl({input_wave(inputs)})
 rins vin_src VIN 50
-vclk clk_src 0 pulse(0 {{vdd}} {PERIOD / 2:.6e} 0.5n 0.5n {PERIOD / 2 - 0.5e-9:.6e} {PERIOD:.6e})
+vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_RISE:.6e} 0.5n 0.5n {PERIOD / 2 - 0.5e-9:.6e} {PERIOD:.6e})
 rclk clk_src CLK 50
-* the top plates and LSB nodes start at VCM, where the reset before the run leaves them
-.ic v(xadc.topp)={{vref/2}} v(xadc.topn)={{vref/2}} v(xadc.xdac.lsbp)={{vref/2}} v(xadc.xdac.lsbn)={{vref/2}}
 
-* RST_N starts high and falls at 3 ns: d_cosim gives the controller no edge at time 0, so a reset held from time 0 would never reach it
-vrst RST_N 0 pwl(0 {{vdd}} 2n {{vdd}} 3n 0 {0.75 * PERIOD:.6e} 0 {0.75 * PERIOD + 1e-9:.6e} {{vdd}})
+* start in the tracking state, where reset and every frame leave the arrays and VCM
+{start_state(inputs[0])}
+
+* d_cosim gives the controller no edge at time 0, so RST_N falls at 0.2 ns
+vrst RST_N 0 pwl(0 {{vdd}} 0.1n {{vdd}} 0.2n 0 {CLOCK_FALL - PERIOD / 4:.6e} 0 {CLOCK_FALL - PERIOD / 4 + 1e-9:.6e} {{vdd}})
 {trim_sources(trim_code)}
 
 xadc VIN VREF VDDA VDDD 0 CLK RST_N TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
@@ -93,12 +128,13 @@ xadc VIN VREF VDDA VDDD 0 CLK RST_N TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 {chr(10).join(f"cl{name} {name.upper()} 0 10f" for name in OUTPUTS)}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {" ".join(saved)}
 tran 1n {stop:.6e}
 {measures}
-wrdata {table} {" ".join(f"v({name})" for name in OUTPUTS)}
+wrdata {table} {" ".join(written)}
 .endc
 """
 
@@ -107,23 +143,75 @@ def _nodes(expression):
     return re.findall(r"v\([\w.]+\)", expression)
 
 
+def sampling_instants(count):
+    """TS falls at fall 2 of every frame."""
+    return [FIRST_FALL + frame * FRAME + 2 * PERIOD for frame in range(count)]
+
+
+def decision_instants(frame, before=1e-9):
+    """(bit, seconds) just before each decision of a frame: bit 9 at rise 4 to bit 0 at rise 13."""
+    return [(13 - edge, FIRST_FALL + frame * FRAME + (edge - 0.5) * PERIOD - before) for edge in range(4, 14)]
+
+
+def vcm_errors(table, count):
+    """VCM less VREF/2 at the first count sampling instants."""
+    instants = sampling_instants(count)
+    if instants[-1] > table["time"][-1]:
+        raise spice.SimulationError("the run ends before its last sampling instant")
+    vcm = numpy.interp(instants, table["time"], table["v(xadc.vcm)"])
+    vref = numpy.interp(instants, table["time"], table["v(vref)"])
+    return [float(value) for value in vcm - vref / 2]
+
+
+def decisions(table, codes):
+    """(TOPP - TOPN, bit) before every decision of every frame; a kept bit (1) means the comparator saw TOPP below TOPN."""
+    time = table["time"]
+    found = []
+    for frame, code in enumerate(codes):
+        for bit, seconds in decision_instants(frame):
+            if seconds > time[-1]:
+                raise spice.SimulationError("the run ends before its last decision")
+            top = numpy.interp(seconds, time, table["v(xadc.topp)"]) - numpy.interp(seconds, time, table["v(xadc.topn)"])
+            found.append((float(top), code >> bit & 1))
+    return found
+
+
+def decision_overlap(found):
+    """How far the kept and cleared decisions overlap, in volts: the highest input kept less the lowest cleared.
+
+    Zero or less means one threshold separates every decision; a value of 0.4 mV means that only decisions
+    within 0.2 mV of the threshold halfway between went the other way.
+    """
+    kept = [top for top, bit in found if bit]
+    cleared = [top for top, bit in found if not bit]
+    if not kept or not cleared:
+        raise ValueError("the decisions hold no kept or no cleared bit")
+    return max(kept) - min(cleared)
+
+
 def convert(inputs, trim_code, folder, name, header=None, ripple=None, supply=None):
-    """Convert each input once, in order, and return the codes. Any missing or unreadable code raises."""
+    """Convert each input once, in order. Any missing or unreadable code raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     table = f"{name}.codes.txt"
-    spice.run(deck(inputs, trim_code, folder, name, ripple, table), folder, name, header)
+    stop = stop_time(len(inputs))
+    log, cpu = spice.timed_run(deck(inputs, trim_code, folder, name, ripple, table, stop=stop), folder, name, header)
     supply = supply if supply is not None else float(spice.setting("SIGNOFF_VDD"))
-    codes = spice.read_codes(spice.read_table(folder / table), supply)
+    data = spice.read_table(folder / table)
+    for column in [f"v({node})" for node in WATCHED]:
+        if column not in data:
+            raise spice.SimulationError(f"{table} has no {column} column")
+    codes = [code for _, code in spice.read_codes(data, supply)]
     if len(codes) != len(inputs):
         raise spice.SimulationError(f"{name}: {len(codes)} codes for {len(inputs)} inputs")
-    return [code for _, code in codes]
+    return Run(codes, vcm_errors(data, len(inputs)), decisions(data, codes), cpu, stop)
 
 
 def probe(inputs, trim_code, folder, name, probes, header=None, ripple=None):
-    """Run until just after the last probe and return the probes' values, without waiting for a code."""
+    """Run until just after the last probe and return the probes' values and the CPU seconds, without waiting for a code."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stop = max(seconds for _, _, seconds in probes) + 2e-9
-    log = spice.run(deck(inputs, trim_code, folder, name, ripple, f"{name}.codes.txt", probes, stop), folder, name, header)
-    return spice.measured(log, [probe_name for probe_name, _, _ in probes])
+    log, cpu = spice.timed_run(deck(inputs, trim_code, folder, name, ripple, f"{name}.codes.txt", probes, stop),
+                               folder, name, header)
+    return spice.measured(log, [probe_name for probe_name, _, _ in probes]), cpu

@@ -34,3 +34,19 @@ def worst(residuals):
     if not residuals:
         raise ValueError("no residuals to judge")
     return max(abs(value) for value in residuals)
+
+
+def vcm_by_step(runs, largest):
+    """Split VCM errors into those sampled before and after the first input step above largest volts in each run.
+
+    runs: (inputs, errors) pairs, one error per sampling instant.
+    """
+    steady, stepped = [], []
+    for inputs, errors in runs:
+        if len(inputs) != len(errors):
+            raise ValueError(f"{len(errors)} VCM errors for {len(inputs)} inputs")
+        moved = False
+        for index, error in enumerate(errors):
+            moved = moved or (index > 0 and abs(inputs[index] - inputs[index - 1]) > largest)
+            (stepped if moved else steady).append(error)
+    return steady, stepped

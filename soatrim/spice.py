@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -116,6 +117,14 @@ def run(body, folder, name, header=None):
     if failed := FAILED_MEASURE.findall(text):
         raise SimulationError(f"measure {failed[0]} failed; see {log}")
     return text
+
+
+def timed_run(body, folder, name, header=None):
+    """run, and the CPU seconds (user and system) that its ngspice took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = run(body, folder, name, header)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def read_table(path):

@@ -134,3 +134,97 @@ def test_trim_sources_refuse_out_of_range():
     assert "vtrim0 TRIM0 0 0" in converter.trim_sources(64)
     with pytest.raises(ValueError):
         converter.trim_sources(128)
+
+
+def table_of(columns, stop, step=0.1e-9):
+    """A table sampled every step seconds with each column a function of time."""
+    time = numpy.arange(0.0, stop, step)
+    return {"time": time, **{name: function(time) for name, function in columns.items()}}
+
+
+def test_vcm_error_read_at_each_sampling_instant():
+    instants = converter.sampling_instants(3)
+    assert instants[0] == pytest.approx(converter.FIRST_FALL + 2 * converter.PERIOD)
+    assert instants[2] - instants[1] == pytest.approx(converter.FRAME)
+    # VCM falls 1 mV per frame from 0.6 V, and VREF sits 2 mV under 1.2 V
+    table = table_of({"v(xadc.vcm)": lambda t: 0.6 - 1e-3 * (t - instants[0]) / converter.FRAME,
+                      "v(vref)": lambda t: 1.198 + 0 * t}, instants[-1] + 10e-9)
+    errors = converter.vcm_errors(table, 3)
+    assert errors == pytest.approx([1e-3, 0.0, -1e-3], abs=1e-6)
+    with pytest.raises(spice.SimulationError, match="sampling instant"):
+        converter.vcm_errors(table, 4)
+
+
+def decision_table(codes, residue):
+    """TOPP - TOPN before each decision: +residue where the bit is cleared, -residue where it is kept."""
+    stop = converter.stop_time(len(codes))
+    time = numpy.arange(0.0, stop, 0.5e-9)
+    top = numpy.zeros_like(time)
+    for frame, code in enumerate(codes):
+        for bit, seconds in converter.decision_instants(frame):
+            near = numpy.abs(time - seconds) < 2e-9
+            top[near] = -residue if code >> bit & 1 else residue
+    return {"time": time, "v(xadc.topp)": 0.6 + top, "v(xadc.topn)": numpy.full_like(time, 0.6)}
+
+
+def test_decisions_pair_each_bit_with_its_instant():
+    instants = converter.decision_instants(1)
+    assert instants[0] == (9, pytest.approx(converter.FIRST_FALL + converter.FRAME + 3.5 * converter.PERIOD - 1e-9))
+    assert instants[-1][0] == 0
+    assert instants[-1][1] - instants[0][1] == pytest.approx(9 * converter.PERIOD)
+    codes = [0b1100000000, 0b0000000101]
+    found = converter.decisions(decision_table(codes, 1e-3), codes)
+    assert len(found) == 20
+    assert [bit for _, bit in found] == [1, 1] + [0] * 8 + [0] * 7 + [1, 0, 1]
+    assert found[0][0] == pytest.approx(-1e-3)
+    assert found[2][0] == pytest.approx(1e-3)
+    assert converter.decision_overlap(found) == pytest.approx(-2e-3)
+
+
+def test_decision_overlap_either_order():
+    # one kept bit at +0.3 mV against cleared bits from +0.1 mV
+    found = [(-1e-3, 1), (3e-4, 1), (1e-4, 0), (2e-3, 0)]
+    assert converter.decision_overlap(found) == pytest.approx(2e-4)
+    assert converter.decision_overlap(list(reversed(found))) == pytest.approx(2e-4)
+    with pytest.raises(ValueError):
+        converter.decision_overlap([(1e-3, 0), (2e-3, 0)])
+
+
+def test_decisions_refuse_a_short_run():
+    codes = [5, 6]
+    table = decision_table(codes, 1e-3)
+    short = {name: column[table["time"] < converter.FIRST_FALL + 1.5 * converter.FRAME] for name, column in table.items()}
+    with pytest.raises(spice.SimulationError, match="decision"):
+        converter.decisions(short, codes)
+
+
+def test_vcm_split_at_first_large_step():
+    lsb = dc.LSB
+    runs = [([0.1, 0.1 + lsb / 8, 0.1 + lsb / 4], [1e-3, 2e-3, 3e-3]),
+            ([0.0, 0.6, 0.6], [4e-3, 40e-3, 30e-3])]
+    steady, stepped = dc.vcm_by_step(runs, 2 * lsb)
+    assert steady == [1e-3, 2e-3, 3e-3, 4e-3]
+    # the frame after the step stays with the stepped ones, since VCM recovers over microseconds
+    assert stepped == [40e-3, 30e-3]
+    steady, stepped = dc.vcm_by_step(list(reversed(runs)), 2 * lsb)
+    assert sorted(steady) == [1e-3, 2e-3, 3e-3, 4e-3]
+    with pytest.raises(ValueError):
+        dc.vcm_by_step([([0.1, 0.2], [1e-3])], 2 * lsb)
+
+
+def test_start_state_is_the_tracking_pattern():
+    lines = converter.start_state(0.3).splitlines()
+    assert ".ic v(xadc.vcm)={vref/2}" in lines
+    assert ".ic v(xadc.bp9)=0.3000000" in lines
+    assert ".ic v(xadc.bp6)=0.3000000" in lines
+    assert ".ic v(xadc.bp5)={vref}" in lines
+    assert ".ic v(xadc.bp4)=0" in lines
+    assert ".ic v(xadc.bp0)=0" in lines
+    assert len([line for line in lines if "v(xadc.bp" in line]) == 10
+
+
+def test_run_stops_after_the_last_eoc():
+    # the last code is published at fall 0 of the frame after it and held for one period
+    stop = converter.stop_time(8)
+    assert stop > converter.FIRST_FALL + 8 * converter.FRAME + converter.PERIOD
+    assert stop < converter.FIRST_FALL + 8 * converter.FRAME + 2 * converter.PERIOD

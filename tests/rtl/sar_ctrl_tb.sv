@@ -40,6 +40,7 @@ module sar_ctrl_tb;
     bit  eoc_seen = 1'b0;
     real last_eoc_time = 0.0;
     real sb_rise_time = 0.0;
+    bit  tracking_from_reset = 1'b0;
     logic [9:0] dout_before;
 
     task automatic fail(input string message);
@@ -50,6 +51,12 @@ module sar_ctrl_tb;
 
     function automatic real input_volts(input int index);
         return (stimulus_code[index] - 32 + stimulus_phase[index]) * LSB;
+    endfunction
+
+    // reset holds the tracking state: MSB plates on the sampling gates, plate 5 at VREF, the rest at VSS
+    function automatic bit at_reset_values();
+        return ts === 1'b1 && sb === 1'b1 && up_n === 10'b1111011111 && dn === 10'b0000011111 &&
+               dout === '0 && eoc === 1'b0;
     endfunction
 
     // plate states from the driver controls
@@ -117,8 +124,11 @@ module sar_ctrl_tb;
         if (rst_n) begin
             if (sb !== 1'b1)
                 fail("ts fell while sb was low");
-            if ($realtime - sb_rise_time < 1.5 * PERIOD - 0.1 || $realtime - sb_rise_time > 1.5 * PERIOD + 0.1)
+            // the first frame after reset tracks from reset, which holds the tracking state
+            if ($realtime - sb_rise_time < 1.5 * PERIOD - 0.1 ||
+                    (!tracking_from_reset && $realtime - sb_rise_time > 1.5 * PERIOD + 0.1))
                 fail($sformatf("tracking lasted %0.3f ns", $realtime - sb_rise_time));
+            tracking_from_reset = 1'b0;
             for (int i = 6; i < 10; i++)
                 if (!plate_open(i))
                     fail($sformatf("MSB plate %0d driven at the sampling instant", i));
@@ -140,10 +150,15 @@ module sar_ctrl_tb;
 
     always @(posedge sb) begin
         sb_rise_time = $realtime;
-        if (ts !== 1'b1)
+        if (rst_n && ts !== 1'b1)
             fail("sb rose while ts was low");
-        if (clk !== 1'b1)
+        if (rst_n && clk !== 1'b1)
             fail("sb rose away from a rising edge");
+    end
+
+    always @(negedge rst_n) begin
+        sb_rise_time = $realtime;
+        tracking_from_reset = 1'b1;
     end
 
     always @(negedge sb) begin
@@ -160,7 +175,7 @@ module sar_ctrl_tb;
             for (int i = 6; i < 10; i++)
                 if (!plate_open(i))
                     fail($sformatf("MSB plate %0d driven while sb is high", i));
-        if (!rst_n && (ts !== 1'b1 || sb !== 1'b0 || up_n !== '1 || dn !== '1 || dout !== '0 || eoc !== 1'b0))
+        if (!rst_n && !at_reset_values())
             fail("outputs not at their reset values during reset");
     end
 
@@ -197,7 +212,7 @@ module sar_ctrl_tb;
         #(delay);
         rst_n = 1'b0;
         #1;
-        if (ts !== 1'b1 || sb !== 1'b0 || up_n !== '1 || dn !== '1 || dout !== '0 || eoc !== 1'b0)
+        if (!at_reset_values())
             fail("reset did not act at once");
         if (pending.size() > 0) begin
             next_input = pending[0];
