@@ -89,8 +89,10 @@ def main():
     print(f"vcm_error_mv = {dc.worst(steady) * 1e3:.3f}")
     if stepped:
         print(f"vcm_error_stepped_mv = {dc.worst(stepped) * 1e3:.3f}")
-    found = [decision for _, _, run in bench.here for decision in run.decisions]
-    print(f"decision_overlap_mv = {converter.decision_overlap(found) * 1e3:.4f}")
+    # the comparator's threshold may differ from run to run, so the decisions are judged run by run
+    overlaps = {name: converter.decision_overlap(run.decisions) for name, _, run in bench.here}
+    print(f"* decision overlap by run: {', '.join(f'{name} {value * 1e3:+.3f}' for name, value in overlaps.items())} mV")
+    print(f"decision_overlap_mv = {max(overlaps.values()) * 1e3:.4f}")
     print(f"* {bench.simulated * 1e6:.2f} us simulated in {bench.cpu:.0f} s CPU, "
           f"{bench.cpu / (bench.simulated * 1e6):.2f} s/us")
 

@@ -26,6 +26,7 @@ def main():
         swept[delay], seconds = converter.probe([start], TRIM_CODE, folder, name, probes, ripple=wave)
         cpu += seconds
         simulated += max(at for _, _, at in probes) + 2e-9
+    print(f"* sweep: {len(swept)} runs, {simulated * 1e6:.3f} us simulated, {cpu:.1f} s CPU")
     clean = swept.pop(None)
     disturbance = {delay: ripple.disturbance(clean, values) for delay, values in swept.items()}
     worst = ripple.worst_delays(disturbance, CONVERSION_DELAYS)
@@ -43,6 +44,7 @@ def main():
         cpu += run.cpu
         simulated += run.simulated
         means[delay] = run.codes
+        print(f"* run {name}: {run.simulated * 1e6:.3f} us simulated, {run.cpu:.1f} s CPU")
         print(f"* {name} VCM - VREF/2 at each sampling instant: "
               f"{' '.join(f'{value * 1e3:+.2f}' for value in run.vcm_error)} mV")
     clean = means.pop(None)
