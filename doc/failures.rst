@@ -36,7 +36,7 @@ The first whole sign-off run took 93 minutes on 8 cores and failed, because adc_
 Converter benches converted with VCM low and drifting
 -----------------------------------------------------
 
-A waveform run of adc_dc's fit_low deck at typical showed VCM at 0.457 V after the reset at 3 ns, 0.52 V once the first tracking pattern put plate 5 at VREF, and 0.537 V at 2.3 us, so every converter bench converted with VCM 60 to 140 mV low and moving from frame to frame. The controller's outputs start at 0 in d_cosim, which puts every P bottom plate at VREF, and the reset then pulled every plate to VSS while the top plates and LSB nodes were tied to VCM, so their charge went into the 8.1 pF decoupling, which the divider restores with a time constant of about 5 us. The controller's reset now holds the tracking pattern with the sampling gates on, the benches start every array node and VCM in that state with initial conditions, and RST_N falls at 0.2 ns, so VCM sits within 1 mV of VREF/2 at every sampling instant that no large input step precedes.
+A waveform run of adc_dc's fit_low deck at typical showed VCM at 0.457 V after the reset at 3 ns, 0.52 V once the first tracking pattern put plate 5 at VREF, and 0.537 V at 2.3 us, so every converter bench converted with VCM 60 to 140 mV low and moving from frame to frame. The controller's outputs start at 0 in d_cosim, which puts every P bottom plate at VREF, and the reset then pulled every plate to VSS while the top plates and LSB nodes were tied to VCM, so their charge went into the 8.1 pF decoupling, which the divider restores with a time constant of about 5 us. The controller's reset now holds the tracking pattern with the sampling gates on, the benches start every array node and VCM in that state with initial conditions, and RST_N falls at 0.2 ns, so VCM sits within 1.2 mV of VREF/2 at every sampling instant that no large input step precedes, at every corner.
 
 Converter benches overloaded the machine
 ----------------------------------------

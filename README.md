@@ -31,6 +31,8 @@ Every analog block is one hand-written SPICE subcircuit in `spice/`, and `spice/
 
 An input of 0 V converts to code 32 and 1.2 V to code 992, so 40 mV of headroom is left at each end for offset and gain error. The two-point fit in the host removes both. One LSB is 1.25 mV.
 
+While RST_N is low, and until the first frame starts, the controller holds the tracking state: TS high, the sampling gates on, plate 5 at VREF and the other LSB plates at VSS. The arrays and VCM then rest where every frame leaves them, so the first frame after reset draws no charge from VCM. DOUT stays at 0 and EOC low until the first frame has been converted.
+
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and was made by `signoff run signoff/soatrim.toml` inside `bash .ci/run` on a clean clone of commit d0937b2, on 8 cores. In that commit the ripple sweep read all ten decisions at each delay; it now reads the MSB decision only, which can change the four delays chosen and so the ripple figures. The slow_cold runs of adc_dc and adc_ripple did not finish within their 60-minute limit, so those cells read not finished. Residuals are after the production trim (code found at typical and held) and the two-point fit, at inputs placed on fitted code centres.
@@ -55,6 +57,22 @@ Every figure below comes from the schematic (no block is drawn yet) and was made
 | logic_bench_failures, logic_bench_conversions | 0, 1024 at least | 0, 2064 | | | logic_bench (Icarus) |
 | logic_reset_unknown | 0 | 0 | | | logic_reset (Icarus) |
 
+The converter benches now start in the tracking state that reset and every frame leave behind (see Simulation cost for the other changes since that run). adc_dc was rerun on the schematic at each corner on its own with `signoff sim signoff/soatrim.toml adc_dc --corner CORNER`, adc_ripple and adc_power at typical only (adc_ripple with `--samples 0`), with these results:
+
+| Figure | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| range residual, boundary residual | 1 LSB typical, 1.5 LSB | 0.00, 0.00 LSB | 0.00, 0.00 LSB | 0.00, 0.00 LSB |
+| code at 0 V and 1.2 V | inside 0 to 1023 | 32, 991 | 32, 990 | 32, 995 |
+| trim code found at typical | | 64 | 64 | 64 |
+| boundary step at the run's corner, code held (held_boundary_error_lsb, printed) | | +0.001 LSB | +0.136 LSB | -0.585 LSB |
+| vcm_error (project row) | 5 mV | 0.80 mV | 0.72 mV | 1.20 mV |
+| VCM after an input step above 2 LSB (vcm_error_stepped_mv, printed) | | 20.4 mV | 22.1 mV | 18.9 mV |
+| worst decision overlap within one deck (decision_overlap_mv) | | -0.10 mV | -0.05 mV | +2.72 mV |
+| ripple_shift, ripple_sweep | 1 LSB, printed | 0.25 LSB, 0.60 mV | not run | not run |
+| analog_current (VDDA 6.90 uA, VREF 3.14 uA; VDDD 1.57 uA) | 30 uA | 10.04 uA | | |
+
+At typical and fast_hot the bench still pooled all its decks for decision_overlap_mv (0.17 and 3.19 mV), and the figures in the table were taken deck by deck from the same runs' tables, as the bench now does. The fast_hot range residual of 1 LSB (0.449 V converting to 394 where the fit put 393) is gone: the same input now converts to 393, at reltol=1e-4 as well, so the old start state produced it. The comparator at fast_hot still carries its previous decisions. Within every deck but one the kept and cleared decisions are separated by a single threshold, but that threshold moves from deck to deck (about 0.35 mV in fit_low, 1.9 mV in held and 3.7 mV in fit_high), and in test_range, whose codes jump across the range, kept and cleared decisions overlap by 2.7 mV. The same test_range deck at reltol=1e-4 gives the same 80 bits and the comparator input at every decision within 15 uV, so this is the circuit and not the simulator. The same history dependence is the likely cause of the -0.585 LSB boundary step at fast_hot, where dac_trim, which builds its codes from DAC weights alone, sees only -0.083 LSB of held-code drift. VCM sits 0.7 to 1.2 mV above VREF/2 at the steady sampling instants because for the first 1.3 ns the controller's outputs are 0 in d_cosim and put every P bottom plate at VREF until RST_N acts, and that charge leaves through the divider over about 5 us.
+
 The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and every extracted-layout figure are not built yet and stand in `signoff/pending` with the layouts and the two faults that wait for them. The mismatch draws of adc_ripple exceed the 0.5 LSB stretch goal in one draw (0.625 LSB). comp_delay at fast_hot is not a row of the specification and was not run there. An earlier comp_delay run at fast_hot, made at ngspice's default tolerance, decided +1 mV the wrong way, which was put down to the comparator's kickback through the arrays; it has not been rerun, so the comparator at fast_hot remains open work.
 
 ## Sign-off
@@ -75,9 +93,37 @@ and the tests pass with
 
 ## Simulation cost
 
-One simulated microsecond of the whole converter (every block on transistors, the controller through d_cosim, ngspice at reltol=1e-4 on one thread) cost 37.6 CPU seconds at typical in a six-conversion deck of `soatrim/converter.py` (240 s for 6.385 us), measured while the machine ran about 24 other ngspice processes. Before the tolerance was tightened, a six-conversion deck on a lightly loaded machine took 69.6 s for 6.38 us (10.9 s/us), and the tighter tolerance costs about half as much again, so a quiet machine should give about 16 s/us. This figure has not been measured on a quiet machine.
+The converter decks (`soatrim/converter.py` for adc_dc and adc_ripple, and `benches/adc_power.sp`) simulate every block on transistors and the controller through d_cosim, on one thread. Every bench runs one ngspice at a time, so signoff's count of one core for each run of a bench holds. Each deck starts in the tracking state, and the controller leaves reset at the third clock fall (193 ns) instead of 231 ns, and each run stops 92 ns after its last EOC instead of 154 ns.
 
-The whole `signoff run` of `bash .ci/run` on commit d0937b2, on 8 cores, took 93 minutes (00:13 to 01:46) and ended in SIGNOFF FAIL, because adc_dc and adc_ripple at slow_cold had not finished within their 60-minute limit. Their limit is now 100 minutes and the ripple sweep is shorter, but that configuration has not yet been run whole. adc_ripple dominates it (three corners and four mismatch draws, each with a 28-point delay sweep and five runs of eight conversions), followed by adc_dc, which finds the trim code at typical at every corner. This is well beyond the 30 minutes that CI aims at, and a machine with 2 cores would need about four times as long.
+The CPU seconds (user plus system) of one deck vary with the state of this shared machine. The fit_low deck at reltol=3e-4 took 70.0 s at 05:38 UTC and 104.9 to 111.3 s between 06:00 and 06:45, with the same 28432 time points and 126470 Newton iterations each time and a load average of 3 to 4.5 on 8 cores throughout. Tolerances were therefore compared side by side, with time points and iterations beside the CPU seconds, which do not vary. Every figure below is from the schematic at typical, on adc_dc's fit_low deck (eight conversions near 0.06 V at trim code 64), run through `soatrim/converter.py` outside signoff.
+
+| Deck and options | Simulated | CPU | CPU per us | Time points | Load average | Decisions |
+|---|---|---|---|---|---|---|
+| landed commit, reltol=1e-4 | 8.385 us | 106.4 s | 12.7 s | 38233 | 3.1 to 3.8 | |
+| tracking start, reltol=1e-4 | 8.286 us | 100.0 s | 12.1 s | 37740 | 3.2 to 3.8 | reference |
+| tracking start, reltol=3e-4 | 8.286 us | 70.0 s | 8.4 s | 28432 | 3.2 to 4.1 | same bits, inputs within 3 uV of reltol=1e-4 |
+| tracking start, reltol=1e-3 (default) | 8.286 us | 58.8 s | 7.1 s | 21055 | 3.1 to 4.7 | codes 81 82 82 77 77 78 78 78 for inputs within one LSB |
+| tracking start, reltol=5e-4 | 8.286 us | 111.1 s | 13.4 s | 25211 | 2.4 to 4.4 | 6951 of 32162 time points rejected |
+| reltol=3e-4 with bypass=1, against the same without | 8.286 us | 79.0 s, 108.0 s | 9.5 s, 13.0 s | 28396, 28432 | 3.2 to 4.5 | inputs up to 80 uV off; adc_dc's trim search then chose code 58 instead of 64 |
+
+The row for reltol=3e-4 is the new setting. A 2 ns maximum step cut the time points to 24856 but cost more CPU (74.6 s against 70.0 s), and trtol=14 and itl4=40 left the time points and iterations unchanged, so the time steps are set by the breakpoints and event handling of the clock, the bridges and the latch, not by the truncation error. bypass=1 saves about a quarter of the device evaluation but moves the comparator input by tens of uV, which was enough to move the trim search by six codes, so it is not used.
+
+A deck of 16 inputs 1/16 LSB apart across the mid-scale transition, at reltol=3e-4, placed 16 decisions within 0.5 mV of zero about 60 uV apart, and every one fell on the side of a single threshold near +0.07 mV that its input called for. adc_dc prints decision_overlap_mv, the worst overlap within any of its decks of the comparator inputs of kept and cleared decisions (0.4 mV or less means that every decision further than 0.2 mV from the deck's threshold went the right way). At typical and slow_cold every deck has a gap between them. At fast_hot the test_range deck overlaps by 2.7 mV, and the same deck at reltol=1e-4 gives the same bits with inputs within 15 uV, which puts the overlap on the comparator's memory (see Results).
+
+### CPU plan
+
+These figures were measured with `signoff sim` at one corner at a time between 05:46 and 06:45 UTC, when the fit_low deck took 105 to 111 s, so they are about 1.5 times what the same decks took on the quieter machine at 05:38. Runs in CI are the corners and mismatch draws that the rows ask for, plus the fault that reruns trim_step at every corner.
+
+| Bench | Runs in CI | Simulated per run | CPU per run | CPU in all |
+|---|---|---|---|---|
+| adc_dc | 3 corners | 82.0 us: trim search at typical (2 decks of 16 conversions), held code (16), fit (2 of 8), test (2 of 8) | 970 s typical, 1071 s slow_cold, 966 s fast_hot | 3007 s |
+| adc_ripple | 3 corners, 4 draws at typical | 54.9 us: 29 sweep decks of 0.46 us, 5 decks of 8 conversions | 849 s typical (sweep 215 s, conversions 634 s) | 5940 s, from typical |
+| adc_power | typical | 5.2 us | 70 s | 70 s |
+| dac_trim | 3 corners, 10 draws, 3 for the trim_bits_reversed fault | DAC and drivers only | 54 s typical | about 1000 s, from typical |
+| sample_tau | 3 corners | sampling gates only | 21 s typical | about 60 s |
+| comp_delay, comp_noise | 1, 3 | comparator with arrays | not measured | |
+
+The converter benches come to about 9000 CPU seconds (2.5 CPU-hours) at these figures, or about 1.7 CPU-hours at the quieter figures, against a target of about 2, and single runs of adc_dc take 16 to 18 minutes and of adc_ripple 14 minutes, against about 12. This is not yet inside the plan on a busy machine. Two changes elsewhere count towards it. The production procedure's plan of about 12 inputs for each trim code takes 12 of the 80 conversions out of every adc_dc run, and the trim bank with one internal node for each bit takes about 24 of the 243 MOSFETs out of every converter deck, which should save about 7 % of every converter run. With both, the converter benches come to about 8000 CPU seconds at these figures (2.2 CPU-hours) and adc_dc runs to about 14 minutes. adc_ripple dominates, and its 40 conversions at mid-scale, half of them with the ripple's 1 ns edges every 13.5 ns, cost 13 to 19 CPU seconds a microsecond. The delay sweep (28 delays and a clean run) cannot be coarsened without losing its peaks, which are about 1 ns wide: at typical the MSB decision moves by 0.60 mV at 16 ns, 0.45 mV at 2 ns, 0.30 mV at 25 ns and 0.20 mV at 3 ns, and by less than 0.05 mV at 22 of the other 24 delays (0.17 mV at 12 ns and 0.12 mV at 11 ns).
 
 ## Documents
 
