@@ -21,11 +21,11 @@ def tester_file(folder, name, inputs, trim_code, codes):
 
 
 class Bench:
-    """Runs one deck at a time and keeps what every run at the bench's own corner saw."""
+    """Runs one deck at a time and keeps what every run saw."""
 
     def __init__(self, folder):
         self.folder = folder
-        self.here = []
+        self.runs = []
         self.cpu = 0.0
         self.simulated = 0.0
 
@@ -34,8 +34,7 @@ class Bench:
         self.cpu += run.cpu
         self.simulated += run.simulated
         print(f"* run {name}: {run.simulated * 1e6:.3f} us simulated, {run.cpu:.1f} s CPU")
-        if header is None:
-            self.here.append((name, inputs, run))
+        self.runs.append((name, inputs, run))
         return run
 
     def code_file(self, name, inputs, trim_code, header=None, supply=None):
@@ -82,15 +81,15 @@ def main():
     print(f"boundary_residual_lsb = {dc.worst(boundary_residual):.4f}")
     print(f"range_residual_lsb = {dc.worst(range_residual):.4f}")
 
-    # VCM at the sampling instants and the decisions of the runs at this corner
-    steady, stepped = dc.vcm_by_step([(inputs, run.vcm_error) for _, inputs, run in bench.here], SMALL_STEP)
-    for name, inputs, run in bench.here:
+    # VCM at the sampling instants and the decisions of every run
+    steady, stepped = dc.vcm_by_step([(inputs, run.vcm_error) for _, inputs, run in bench.runs], SMALL_STEP)
+    for name, inputs, run in bench.runs:
         print(f"* {name} VCM - VREF/2 at each sampling instant: {' '.join(f'{value * 1e3:+.2f}' for value in run.vcm_error)} mV")
     print(f"vcm_error_mv = {dc.worst(steady) * 1e3:.3f}")
     if stepped:
         print(f"vcm_error_stepped_mv = {dc.worst(stepped) * 1e3:.3f}")
     # the comparator's threshold may differ from run to run, so the decisions are judged run by run
-    overlaps = {name: converter.decision_overlap(run.decisions) for name, _, run in bench.here}
+    overlaps = {name: converter.decision_overlap(run.decisions) for name, _, run in bench.runs}
     print(f"* decision overlap by run: {', '.join(f'{name} {value * 1e3:+.3f}' for name, value in overlaps.items())} mV")
     print(f"decision_overlap_mv = {max(overlaps.values()) * 1e3:.4f}")
     print(f"* {bench.simulated * 1e6:.2f} us simulated in {bench.cpu:.0f} s CPU, "
