@@ -71,7 +71,7 @@ The converter benches now start in the tracking state that reset and every frame
 | ripple_shift, ripple_sweep | 1 LSB, printed | 0.25 LSB, 0.60 mV | not run | not run |
 | analog_current (VDDA 6.90 uA, VREF 3.14 uA; VDDD 1.57 uA) | 30 uA | 10.04 uA | | |
 
-At typical and fast_hot the bench still pooled all its decks for decision_overlap_mv (0.17 and 3.19 mV), and the figures in the table were taken deck by deck from the same runs' tables, as the bench now does. The fast_hot range residual of 1 LSB (0.449 V converting to 394 where the fit put 393) is gone: the same input now converts to 393, at reltol=1e-4 as well, so the old start state produced it. The comparator at fast_hot still carries its previous decisions. Within every deck but one the kept and cleared decisions are separated by a single threshold, but that threshold moves from deck to deck (about 0.35 mV in fit_low, 1.9 mV in held and 3.7 mV in fit_high), and in test_range, whose codes jump across the range, kept and cleared decisions overlap by 2.7 mV. The same test_range deck at reltol=1e-4 gives the same 80 bits and the comparator input at every decision within 15 uV, so this is the circuit and not the simulator. The same history dependence is the likely cause of the -0.585 LSB boundary step at fast_hot, where dac_trim, which builds its codes from DAC weights alone, sees only -0.083 LSB of held-code drift. VCM sits 0.7 to 1.2 mV above VREF/2 at the steady sampling instants because for the first 1.3 ns the controller's outputs are 0 in d_cosim and put every P bottom plate at VREF until RST_N acts, and that charge leaves through the divider over about 5 us.
+The final bench, rerun at typical, printed every figure of the typical column. At fast_hot the bench still pooled all its decks for decision_overlap_mv (3.19 mV), and the figure in the table was taken deck by deck from the same run's tables, as the bench now does. The fast_hot range residual of 1 LSB (0.449 V converting to 394 where the fit put 393) is gone: the same input now converts to 393, at reltol=1e-4 as well, so the old start state produced it. The comparator at fast_hot still carries its previous decisions. Within every deck but one the kept and cleared decisions are separated by a single threshold, but that threshold moves from deck to deck (about 0.35 mV in fit_low, 1.9 mV in held and 3.7 mV in fit_high), and in test_range, whose codes jump across the range, kept and cleared decisions overlap by 2.7 mV. The same test_range deck at reltol=1e-4 gives the same 80 bits and the comparator input at every decision within 15 uV, so this is the circuit and not the simulator. The same history dependence is the likely cause of the -0.585 LSB boundary step at fast_hot, where dac_trim, which builds its codes from DAC weights alone, sees only -0.083 LSB of held-code drift. VCM sits 0.7 to 1.2 mV above VREF/2 at the steady sampling instants because for the first 1.3 ns the controller's outputs are 0 in d_cosim and put every P bottom plate at VREF until RST_N acts, and that charge leaves through the divider over about 5 us.
 
 The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and every extracted-layout figure are not built yet and stand in `signoff/pending` with the layouts and the two faults that wait for them. The mismatch draws of adc_ripple exceed the 0.5 LSB stretch goal in one draw (0.625 LSB). comp_delay at fast_hot is not a row of the specification and was not run there. An earlier comp_delay run at fast_hot, made at ngspice's default tolerance, decided +1 mV the wrong way, which was put down to the comparator's kickback through the arrays; it has not been rerun, so the comparator at fast_hot remains open work.
 
@@ -116,8 +116,8 @@ These figures were measured with `signoff sim` at one corner at a time between 0
 
 | Bench | Runs in CI | Simulated per run | CPU per run | CPU in all |
 |---|---|---|---|---|
-| adc_dc | 3 corners | 82.0 us: trim search at typical (2 decks of 16 conversions), held code (16), fit (2 of 8), test (2 of 8) | 970 s typical, 1071 s slow_cold, 966 s fast_hot | 3007 s |
-| adc_ripple | 3 corners, 4 draws at typical | 54.9 us: 29 sweep decks of 0.46 us, 5 decks of 8 conversions | 849 s typical (sweep 215 s, conversions 634 s) | 5940 s, from typical |
+| adc_dc | 3 corners | 82.0 us: trim search at typical (2 decks of 16 conversions), held code (16), fit (2 of 8), test (2 of 8) | 970 and 1061 s typical, 1071 s slow_cold, 966 s fast_hot | about 3050 s |
+| adc_ripple | 3 corners, 4 draws at typical | 54.9 us: 29 sweep decks of 0.46 us, 5 decks of 8 conversions | 849 and 804 s typical (sweep 212 to 215 s) | about 5800 s, from typical |
 | adc_power | typical | 5.2 us | 70 s | 70 s |
 | dac_trim | 3 corners, 10 draws, 3 for the trim_bits_reversed fault | DAC and drivers only | 54 s typical | about 1000 s, from typical |
 | sample_tau | 3 corners | sampling gates only | 21 s typical | about 60 s |
