@@ -57,7 +57,7 @@ Every figure below comes from the schematic (no block is drawn yet) and was made
 | logic_bench_failures, logic_bench_conversions | 0, 1024 at least | 0, 2064 | | | logic_bench (Icarus) |
 | logic_reset_unknown | 0 | 0 | | | logic_reset (Icarus) |
 
-The converter benches now start in the tracking state that reset and every frame leave behind (see Simulation cost for the other changes since that run). adc_dc was rerun on the schematic at each corner on its own with `signoff sim signoff/soatrim.toml adc_dc --corner CORNER`, adc_ripple and adc_power at typical only (adc_ripple with `--samples 0`), with these results:
+The converter benches now start in the tracking state that reset and every frame leave behind (see Simulation cost for the other changes since that run). adc_dc and adc_ripple were rerun on the schematic at each corner on its own with `signoff sim signoff/soatrim.toml BENCH --corner CORNER` (adc_ripple's mismatch draws were not run), and adc_power at typical, with these results:
 
 | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ The converter benches now start in the tracking state that reset and every frame
 | vcm_error (project row) | 5 mV | 0.80 mV | 0.72 mV | 1.20 mV |
 | VCM after an input step above 2 LSB (vcm_error_stepped_mv, printed) | | 20.4 mV | 22.1 mV | 18.9 mV |
 | worst decision overlap within one deck (decision_overlap_mv) | | -0.10 mV | -0.05 mV | +2.72 mV |
-| ripple_shift, ripple_sweep | 1 LSB, printed | 0.25 LSB, 0.60 mV | not run | not run |
+| ripple_shift, ripple_sweep | 1 LSB, printed | 0.25 LSB, 0.60 mV | 0.25 LSB, 1.07 mV | 0.375 LSB, 0.31 mV |
 | analog_current (VDDA 6.90 uA, VREF 3.14 uA; VDDD 1.57 uA) | 30 uA | 10.04 uA | | |
 
 The final bench, rerun at typical, printed every figure of the typical column. At fast_hot the bench still pooled all its decks for decision_overlap_mv (3.19 mV), and the figure in the table was taken deck by deck from the same run's tables, as the bench now does. The fast_hot range residual of 1 LSB (0.449 V converting to 394 where the fit put 393) is gone: the same input now converts to 393, at reltol=1e-4 as well, so the old start state produced it. The comparator at fast_hot still carries its previous decisions. Within every deck but one the kept and cleared decisions are separated by a single threshold, but that threshold moves from deck to deck (about 0.35 mV in fit_low, 1.9 mV in held and 3.7 mV in fit_high), and in test_range, whose codes jump across the range, kept and cleared decisions overlap by 2.7 mV. The same test_range deck at reltol=1e-4 gives the same 80 bits and the comparator input at every decision within 15 uV, so this is the circuit and not the simulator. The same history dependence is the likely cause of the -0.585 LSB boundary step at fast_hot, where dac_trim, which builds its codes from DAC weights alone, sees only -0.083 LSB of held-code drift. VCM sits 0.7 to 1.2 mV above VREF/2 at the steady sampling instants because for the first 1.3 ns the controller's outputs are 0 in d_cosim and put every P bottom plate at VREF until RST_N acts, and that charge leaves through the divider over about 5 us.
@@ -112,12 +112,12 @@ A deck of 16 inputs 1/16 LSB apart across the mid-scale transition, at reltol=3e
 
 ### CPU plan
 
-These figures were measured with `signoff sim` at one corner at a time between 05:46 and 06:45 UTC, when the fit_low deck took 105 to 111 s, so they are about 1.5 times what the same decks took on the quieter machine at 05:38. Runs in CI are the corners and mismatch draws that the rows ask for, plus the fault that reruns trim_step at every corner.
+These figures were measured with `signoff sim` at one corner at a time between 05:46 and 07:30 UTC (adc_ripple at slow_cold and fast_hot while the machine carried about ten such runs), when the fit_low deck took 105 to 111 s, so they are about 1.5 times what the same decks took on the quieter machine at 05:38. Runs in CI are the corners and mismatch draws that the rows ask for, plus the fault that reruns trim_step at every corner.
 
 | Bench | Runs in CI | Simulated per run | CPU per run | CPU in all |
 |---|---|---|---|---|
 | adc_dc | 3 corners | 82.0 us: trim search at typical (2 decks of 16 conversions), held code (16), fit (2 of 8), test (2 of 8) | 970 and 1061 s typical, 1071 s slow_cold, 966 s fast_hot | about 3050 s |
-| adc_ripple | 3 corners, 4 draws at typical | 54.9 us: 29 sweep decks of 0.46 us, 5 decks of 8 conversions | 849 and 804 s typical (sweep 212 to 215 s) | about 5800 s, from typical |
+| adc_ripple | 3 corners, 4 draws at typical | 54.9 us: 29 sweep decks of 0.46 us, 5 decks of 8 conversions | 849 and 804 s typical (sweep 212 to 215 s), 913 s slow_cold, 800 s fast_hot | about 5800 s |
 | adc_power | typical | 5.2 us | 70 s | 70 s |
 | dac_trim | 3 corners, 10 draws, 3 for the trim_bits_reversed fault | DAC and drivers only | 54 s typical | about 1000 s, from typical |
 | sample_tau | 3 corners | sampling gates only | 21 s typical | about 60 s |
