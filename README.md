@@ -125,7 +125,7 @@ These figures were measured with `signoff sim` at one corner at a time between 0
 | comp_noise | 3 corners | .noise of the comparator | 8 s typical | about 25 s |
 | `make test` | once | tests, some with simulations | 292 s | 292 s |
 
-At these figures the converter benches come to about 9000 CPU seconds (2.5 CPU-hours) against a target of about 2 CPU-hours, and the other benches and the tests to about 1400 s. At the quieter machine's figures the converter benches would come to about 1.7 CPU-hours. Single runs of adc_dc take 16 to 18 minutes and of adc_ripple 14 minutes, against about 12. This is not yet inside the plan on a busy machine. Two changes elsewhere count towards it. The production procedure's plan of about 12 inputs for each trim code takes 12 of the 80 conversions out of every adc_dc run, and the trim bank with one internal node for each bit takes about 24 of the 243 MOSFETs out of every converter deck, which should save about 7 % of every converter run. With both, the converter benches come to about 8000 CPU seconds at these figures (2.2 CPU-hours) and adc_dc runs to about 14 minutes. adc_ripple dominates, and its 40 conversions at mid-scale, 32 of them with the ripple's 1 ns edges every 13.5 ns, cost 13 to 19 CPU seconds a microsecond. The delay sweep (28 delays and a clean run) cannot be coarsened without losing its peaks, which are about 1 ns wide: at typical the MSB decision moves by 0.60 mV at 16 ns, 0.45 mV at 2 ns, 0.30 mV at 25 ns and 0.20 mV at 3 ns, and by less than 0.05 mV at 22 of the other 24 delays (0.17 mV at 12 ns and 0.12 mV at 11 ns).
+At these figures the converter benches come to about 9000 CPU seconds (2.5 CPU-hours) against a target of about 2 CPU-hours, and the other benches and the tests to about 1400 s. At the quieter machine's figures the converter benches would come to about 1.7 CPU-hours. Single runs of adc_dc take 16 to 18 minutes and of adc_ripple 13 to 15 minutes, against about 12. This is not yet inside the plan on a busy machine. Two changes elsewhere count towards it. The production procedure's plan of about 12 inputs for each trim code takes 12 of the 80 conversions out of every adc_dc run, and the trim bank with one internal node for each bit takes about 24 of the 243 MOSFETs out of every converter deck, which should save about 7 % of every converter run. With both, the converter benches come to about 8000 CPU seconds at these figures (2.2 CPU-hours) and adc_dc runs to about 14 minutes. adc_ripple dominates, and its 40 conversions at mid-scale, 32 of them with the ripple's 1 ns edges every 13.5 ns, cost 13 to 19 CPU seconds a microsecond. The delay sweep (28 delays and a clean run) cannot be coarsened without losing its peaks, which are about 1 ns wide: at typical the MSB decision moves by 0.60 mV at 16 ns, 0.45 mV at 2 ns, 0.30 mV at 25 ns and 0.20 mV at 3 ns, and by less than 0.05 mV at 22 of the other 24 delays (0.17 mV at 12 ns and 0.12 mV at 11 ns).
 
 ## Documents
 
