@@ -94,3 +94,13 @@ Trim search refused large negative errors
 -----------------------------------------
 
 The production procedure refused a boundary error below about -2.5 LSB as unbounded, although the trim bank reaches about 3.7 LSB either way and a search setting sits 1 LSB further out. Eight inputs a side spaced 0.375 LSB reached only 3.2 LSB from the transition, and a negative step saturates the codes just above the transition at code T, which pulled the least-squares first guess towards zero so that the grid around it never reached the true step. The plan is now six inputs a side spaced 19/16 LSB, which reach 6.5 LSB with six distinct phases of a code, and the grid follows the best-fitting set outwards for up to three moves before it refuses. On synthetic codes the estimate is within 0.2 LSB of the true error up to 1.5 LSB and within 0.6 LSB out to 4.8 LSB, at every input phase.
+
+Converter benches converted with VCM low and drifting
+-----------------------------------------------------
+
+A waveform run of adc_dc's fit_low deck at typical showed VCM at 0.457 V after the reset at 3 ns, 0.52 V once the first tracking pattern put plate 5 at VREF, and 0.537 V at 2.3 us, so every converter bench converted with VCM 60 to 140 mV low and moving from frame to frame. The controller's outputs start at 0 in d_cosim, which puts every P bottom plate at VREF, and the reset then pulled every plate to VSS while the top plates and LSB nodes were tied to VCM, so their charge went into the 8.1 pF decoupling, which the divider restores with a time constant of about 5 us. The controller's reset now holds the tracking pattern with the sampling gates on, the benches start every array node and VCM in that state with initial conditions, and RST_N falls at 0.2 ns, so VCM sits within 1.2 mV of VREF/2 at every sampling instant that no large input step precedes, at every corner.
+
+Converter benches overloaded the machine
+----------------------------------------
+
+adc_dc, adc_ripple and dac_trim started two to four ngspice runs at once, although signoff counts one core for each run of a bench, and the load average reached 25 on 8 cores. The whole CI took 7.4 CPU-hours. Every bench now runs one ngspice at a time, and the converter decks run at reltol=3e-4 in place of 1e-4, which is about 30 % cheaper while every decision still follows the comparator input to well under 0.2 mV.
