@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand arithmetic on the kit's model files. Each finding below was fixed in the plan before the first circuit was drawn. A second reading of the plan added case S1. The last column names the bench, test or pending row that covers each case. A figure given here names the run that made it and whether it comes from the model, the schematic or an extracted layout.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand arithmetic on the kit's model files. Each finding below was fixed in the plan before the first circuit was drawn. A second reading of the plan added case S1, and a review of the first circuit's sign-off added cases C1 to C7. The last column names the bench, test or pending row that covers each case. A figure given here names the run that made it and whether it comes from the model, the schematic or an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,38 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - degrades ripple_shift
      - adc_ripple first sweeps the delay over a whole ripple period in 1 ns steps, reading the comparator input just before the MSB decision of one conversion, where the sampling instant's P-only coupling lands, then runs the eight conversions at the four worst delays.
      - adc_ripple (``sweep_worst_mv``, ``shift_lsb``).
+   * - C1
+     - The first circuit's clean-clone sign-off took 7.4 CPU-hours and 64 minutes on 8 cores, with up to four ngspice runs inside each command bench, so a 2-core machine could not finish inside CI's 120 minutes.
+     - blocks CI
+     - Every bench runs one ngspice at a time. The converter decks run at reltol=3e-4 (decisions shown to follow the comparator input to well under 0.2 mV), start in the tracking state and stop just after their last EOC. The trim search takes twelve inputs a code instead of sixteen.
+     - The CPU time of the final clean-clone ``bash .ci/run``, recorded in the README.
+   * - C2
+     - The converter benches started with the bottom plates at VREF, and the first reset dumped their charge into the VCM decoupling, so every run converted with VCM 60 to 140 mV low and drifting back over about 5 us.
+     - degrades every converter figure
+     - The controller's reset holds the tracking pattern, and every converter deck starts its arrays and VCM in that state.
+     - Project row ``vcm_error`` (adc_dc, 5 mV, sampling instants that no input step above 2 LSB precedes), every corner.
+   * - C3
+     - At fast_hot the range residual read 1 LSB (0.449 V converted to 394 where the fit put 393).
+     - degrades conversion at fast_hot
+     - Caused by the drifting VCM of C2. With the tracking start the same input converts to 393, also at reltol=1e-4.
+     - adc_dc ``range_residual_lsb`` at every corner.
+   * - C4
+     - comp_delay at fast_hot decided +1 mV low after a low decision. The threshold search showed a +2.2 mV offset made by the tail's kickback, which the P and N plate drivers absorb at different rates.
+     - blocks conversion at fast_hot
+     - The preamp reset is released four slow inverters after the tail turns on, so integration starts once the plates have settled.
+     - Project row ``comp_wrong_decisions`` (comp_delay, 0) at every corner, and comp_delay at six crossed corners.
+   * - C5
+     - The residual rows read whole codes at fitted code centres, so 0 LSB only says that the error is under half a code.
+     - cosmetic
+     - adc_dc prints the production procedure's boundary step measured at the run's corner with the held trim code (``held_boundary_error_lsb``).
+     - adc_dc at every corner.
+   * - C6
+     - With eight inputs a side spaced 0.375 LSB the production procedure refused a boundary error below about -2.5 LSB, although the trim reaches about 3.7 LSB either way and a search setting sits 1 LSB further out.
+     - degrades the production trim
+     - Six inputs a side spaced 19/16 LSB reach 6.5 LSB, and the grid search follows the best-fitting set outwards before it refuses.
+     - tests/test_trim.py (``test_boundary_error_bounds_the_trim_reach``, ``test_pick_trim_at_both_ends_of_the_reach``).
+   * - C7
+     - The blocks had been run only at the three locked corners, not at the crossings of supply, temperature and passives that the specification's ranges allow.
+     - degrades every block row
+     - The shortest bench of each block (sample_tau, comp_delay, dac_trim) is run at six crossed corners by ``make crossed``, outside CI.
+     - ``make crossed`` (results in the README).
