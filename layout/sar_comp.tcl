@@ -78,16 +78,15 @@ set devices {
     m54 p  clear    release3 VDDA     2    0.15
 }
 
-# placement from the centre outwards, mirrored pairs at mirrored places, well taps at the ends
-# and where named; the equalizer sits in the centre between its two latch sources
+# rows from the top, placed from the centre outwards, every gate contact on top: the core
+# mirrored about the centre with the equalizer between the two latch halves, the capacitors
+# under it, then the logic
 # the input pair is ABBA BAAB, common-centroid about the centre
 set rows {
-    p m46
-      {m10 m14 m15 m11 tap m24 m26 m29 m33 tap m5 m9 m1 m2 m36 m37}
-      {m16 m12 m13 m17 tap m25 m27 m31 m35 tap m6 m40 m41 m45 m48 m50 m52 m54}
-    n tap
-      {m18 m20 m22 m28 m32 m7 m3 m4 m38 m39}
-      {m19 m21 m23 m30 m34 m8 m42 m43 m44 m47 m49 m51 m53}
+    cp p m46 {m24 m26 m29 m11 m15 m14 m10}  {m25 m27 m31 m17 m13 m12 m16 m9}
+    cn n tap {m22 m20 m18 m28}               {m23 m21 m19 m30}
+    ln n m3  {m4 m47 m49 m51 m53}            {m7 m8 m32 m34 m38 m39 m42 m43 m44}
+    lp p m1  {m2 m48 m50 m52 m54}            {m5 m6 m33 m35 m36 m37 m40 m41 m45}
 }
 
 set kit(p)  sky130_fd_pr__pfet_01v8
@@ -105,8 +104,7 @@ set channel_gap 1.0
 proc place {name kind w l} {
     global kit
     box 0 0 0 0
-    if {$kind eq "n"} { set contacts {topc 1 botc 0} } else { set contacts {topc 0 botc 1} }
-    magic::gencell sky130::$kit($kind) $name w $w l $l nf 1 guard 0 {*}$contacts
+    magic::gencell sky130::$kit($kind) $name w $w l $l nf 1 guard 0 topc 1 botc 0
     select cell $name
     set bb [box values]
     return [list [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]
@@ -139,6 +137,7 @@ proc place_row {row centre left right ycentre} {
             lassign [place $name $kind $w $l] width height
             if {$side < 0} { set x1 [expr {$cursor - $width}] } else { set x1 $cursor }
             select cell $name
+            if {$side > 0} { sideways }
             move to [i $x1] [i [expr {$ycentre - $height / 2}]]
             set cursor [expr {$cursor + $side * ($width + $gap)}]
             lappend extent [list $x1 [expr {$ycentre - $height / 2}] [expr {$x1 + $width}] [expr {$ycentre + $height / 2}]]
@@ -154,15 +153,19 @@ proc place_row {row centre left right ycentre} {
     return [list $end(-1) $end(1) $bottom $top]
 }
 
-# channels: pmos drains and sources above the pmos row (a), pmos gates below it (b1),
-# nmos gates above the nmos row (b2), nmos drains and sources below it (c)
+# every row has a channel above and one below: a pmos row takes its drains and sources above
+# and its gates below, an nmos row the other way round
+# rows and capacitors are parked apart until the channels are sized
+set index 0
+foreach {row kind centre left right} $rows {
+    set park($row) [expr {-200 * [incr index]}]
+    set rowkind($row) $kind
+    lassign [place_row $row $centre $left $right $park($row)] left_end($row) right_end($row) rowbottom($row) rowtop($row)
+    foreach name [concat $left $right $centre] { set rowof($name) $row }
+}
+set cap_park -1200
 
-# rows first, the nmos row and the capacitors parked low until the channels are sized
-set park -200
-lassign [place_row p {*}[lrange $rows 1 3] 0] pleft_end pright_end pbottom ptop
-lassign [place_row n {*}[lrange $rows 5 7] $park] nleft_end nright_end nbottom ntop
-
-# integration capacitors under the nmos row, mirrored about the centre
+# integration capacitors under the core, mirrored about the centre
 foreach name {c1 c2} side {-1 1} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 9 l 9
@@ -172,8 +175,9 @@ foreach name {c1 c2} side {-1 1} {
     set width [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}]
     set height [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]
     if {$side < 0} { set x1 [expr {-$centre_gap / 2 - $width}] } else { set x1 [expr {$centre_gap / 2}] }
-    move to [i $x1] [i [expr {2 * $park - $height / 2}]]
+    move to [i $x1] [i [expr {$cap_park - $height / 2}]]
     set cap_height $height
+    set cap_width $width
 }
 
 # read the drawn geometry back: instance origins from the top cell, metal from each device
@@ -200,7 +204,7 @@ proc read_mag {file} {
 }
 lassign [read_mag sar_comp.mag] unused uses
 
-# terminal points: left stripe, right stripe, gate contacts above and below
+# terminal points: drain and source stripes, gate contacts above and below
 proc terminals {inst w} {
     global uses
     set def [dict get $uses $inst def]
@@ -219,27 +223,27 @@ proc terminals {inst w} {
     set points {}
     foreach part {left right top bottom} {
         lassign $box($part) x1 y1 x2 y2
-        dict set points $part [list [expr {$ox + ($x1 + $x2) / 2.0}] [expr {$oy + ($y1 + $y2) / 2.0}]]
+        dict set points $part [list [expr {$ox + $a * ($x1 + $x2) / 2.0}] [expr {$oy + ($y1 + $y2) / 2.0}]]
     }
     return $points
 }
 
-# pins: net, channel, x, y, wide pad; nmos y is relative to the parked row
+# pins: net, channel, x, y, wide pad; y is relative to the parked row
 set pins {}
 foreach {name kind drain gate source w l} $devices {
     set points [terminals $name $w]
-    if {$kind eq "n"} { set sd c; set g b2; set gside top } else { set sd a; set g b1; set gside bottom }
-    lappend pins [list $drain $sd {*}[dict get $points left] 0]
-    lappend pins [list $source $sd {*}[dict get $points right] 0]
-    lappend pins [list $gate $g {*}[dict get $points $gside] 1]
+    set row $rowof($name)
+    lappend pins [list $drain $row.sd {*}[dict get $points left] 0]
+    lappend pins [list $source $row.sd {*}[dict get $points right] 0]
+    lappend pins [list $gate $row.g {*}[dict get $points top] 1]
 }
-foreach x [concat [list [expr {$pleft_end - 0.4}] [expr {$pright_end + 0.4}]] $taps(p)] {
-    lappend pins [list VDDA a $x 0 0]
-    lappend ntaps $x
-}
-foreach x [concat [list [expr {$nleft_end - 0.4}] [expr {$nright_end + 0.4}]] $taps(n)] {
-    lappend pins [list VSS c $x $park 0]
-    lappend ptaps $x
+set welltaps {}
+foreach {row kind centre left right} $rows {
+    if {$kind eq "n"} { set net VSS } else { set net VDDA }
+    foreach x [concat [list [expr {$left_end($row) - 0.4}] [expr {$right_end($row) + 0.4}]] $taps($row)] {
+        lappend pins [list $net $row.sd $x $park($row) 0]
+        lappend welltaps [list $row $x]
+    }
 }
 
 # capacitor plates reach the nmos channel on metal 4
@@ -255,8 +259,8 @@ foreach name {c1 c2} net {dp dn} {
         if {$layer eq "mimcapcontact"} { set top [list [expr {min([lindex $top 0], $x1)}] [expr {max([lindex $top 1], $x2)}]] }
         if {$layer eq "via3"} { set bottom [list [expr {min([lindex $bottom 0], $x1)}] [expr {max([lindex $bottom 1], $x2)}]] }
     }
-    lappend risers [list $net [expr {$ox + $a * ([lindex $top 0] + [lindex $top 1]) / 2.0}] $oy]
-    lappend risers [list VSS [expr {$ox + $a * ([lindex $bottom 0] + [lindex $bottom 1]) / 2.0}] $oy]
+    lappend risers [list $net [expr {$ox + $a * ([lindex $top 0] + [lindex $top 1]) / 2.0}] [expr {$oy - $cap_park}]]
+    lappend risers [list VSS [expr {$ox + $a * ([lindex $bottom 0] + [lindex $bottom 1]) / 2.0}] [expr {$oy - $cap_park}]]
 }
 
 # trunks on metal 4 join a net's channels, at the mean of its pins; pairs are placed as mirror images
@@ -273,18 +277,27 @@ foreach pin $pins {
     if {[lindex $pin 0] in {INP INN}} { set reach [expr {max($reach, abs([lindex $pin 2]))}] }
 }
 set shield_x [expr {$reach + 1.2}]
-set used [list $shield_x]
+set cap_reach [expr {$centre_gap / 2 + $cap_width + 1.0}]
+set riser_x(cp) $shield_x
+set riser_x(cn) [expr {$right_end(cn) + 2.0}]
+set used {}
+foreach x [array get riser_x] { if {[string is double $x]} { lappend used $x [expr {-$x}] } }
 foreach riser $risers { lappend used [lindex $riser 1] }
-# trunks keep 2.5 um from the preamp outputs and the latch nodes, 1 um from the rest
+# other trunks keep 5 um from those of the preamp outputs and the latch nodes
 set quiet {}
-proc free {x {sensitive 0}} {
-    global used quiet reach
-    if {abs($x) < $reach + 0.8} { return 0 }
-    foreach u $used { if {abs($u - $x) < ($sensitive ? 2.5 : 1.0)} { return 0 } }
-    foreach u $quiet { if {abs($u - $x) < 2.5} { return 0 } }
+# a trunk that reaches the input channel stays clear of the inputs, and one that joins the
+# core to the logic passes beside the capacitors
+proc free {x net {sensitive 0}} {
+    global used quiet reach channels_of pairs cap_reach
+    set channels [dict get $channels_of $net]
+    if {"cp.g" in $channels && $net ni $pairs && abs($x) < $reach + 0.8} { return 0 }
+    if {[lsearch -glob $channels l*] >= 0 && [lsearch -glob $channels c*] >= 0 && abs($x) < $cap_reach} { return 0 }
+    foreach u $used { if {abs($u - $x) < 1.0} { return 0 } }
+    foreach u $quiet { if {abs($u - $x) < ($sensitive ? 1.0 : 5.0)} { return 0 } }
     return 1
 }
-set pairs {INP INN dp dn lp ln ap an lpb lnb reset_n set_n q qb}
+set pairs {dp dn lp ln ap an lpb lnb INP INN}
+set shielded_pairs {dp dn lp ln ap an INP INN}
 set trunk {}
 set sensitive {dp dn lp ln ap an}
 foreach net [concat $sensitive [dict keys $channels_of]] {
@@ -297,14 +310,14 @@ foreach net [concat $sensitive [dict keys $channels_of]] {
     if {$mate ne "" && $mate ne $net && [dict exists $channels_of $mate]} {
         set x [expr {abs($x)}]
         set quiet_pair [expr {$net in $sensitive}]
-        while {![free $x $quiet_pair] || ![free [expr {-$x}] $quiet_pair] || $x < 0.5} { set x [expr {$x + 0.5}] }
+        while {![free $x $net $quiet_pair] || ![free [expr {-$x}] $mate $quiet_pair] || $x < 0.5} { set x [expr {$x + 0.5}] }
         set sign [expr {$mean < 0 ? -1 : 1}]
         dict set trunk $net [expr {$sign * $x}]
         dict set trunk $mate [expr {-$sign * $x}]
         if {$quiet_pair} { lappend quiet $x [expr {-$x}] } else { lappend used $x [expr {-$x}] }
     } else {
         set step 0.5
-        while {![free $x]} { set x [expr {$x + $step}]; set step [expr {-$step - 0.5 * ($step > 0 ? 1 : -1)}] }
+        while {![free $x $net]} { set x [expr {$x + $step}]; set step [expr {-$step - 0.5 * ($step > 0 ? 1 : -1)}] }
         dict set trunk $net $x
         lappend used $x
     }
@@ -312,7 +325,7 @@ foreach net [concat $sensitive [dict keys $channels_of]] {
 
 # tracks per channel, packed left edge first
 proc pack {channel} {
-    global pins trunk risers pairs shields
+    global pins trunk risers shielded_pairs shields shield_span riser_x
     set range {}
     foreach pin $pins {
         lassign $pin net ch x
@@ -321,7 +334,9 @@ proc pack {channel} {
         lassign [dict get $range $net] lo hi
         dict set range $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
     }
-    if {$channel eq "c"} {
+    if {$channel eq "cn.sd"} {
+        lassign [dict get $range VSS] lo hi
+        dict set range VSS [list [expr {min($lo, -$riser_x(cn))}] [expr {max($hi, $riser_x(cn))}]]
         foreach riser $risers {
             lassign $riser net x
             lassign [dict get $range $net] lo hi
@@ -335,36 +350,30 @@ proc pack {channel} {
             dict set range $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
         }
     }
-    # mirrored pairs first and nearest the row, an empty track between pairs: one track shared
-    # where their spans are apart, else two tracks of the same symmetric span
+    # mirrored pairs first, each on two tracks of the same symmetric span between two shields,
+    # so that both nets of a pair see the same neighbours
     set ends {}
     set slot {}
-    foreach {first second} $pairs {
+    set shields($channel) {}
+    set reach_pairs 0
+    foreach {first second} $shielded_pairs {
         set present [lmap net [list $first $second] {expr {[dict exists $range $net] ? $net : [continue]}}]
         if {[llength $present] == 0} { continue }
-        if {[llength $ends] > 0 && [lindex $shields end] != [llength $ends] - 1} { lappend ends 1e9 }
-        if {[llength $present] == 1} {
-            dict set slot $present [list [llength $ends] {*}[dict get $range $present]]
-            lappend ends 1e9
-            continue
+        if {[llength $ends] == 0} { lappend shields($channel) 0; lappend ends 1e9 }
+        set span 0
+        foreach net $present {
+            lassign [dict get $range $net] lo hi
+            set span [expr {max($span, abs($lo), abs($hi))}]
         }
-        lassign [dict get $range $first] lo1 hi1
-        lassign [dict get $range $second] lo2 hi2
-        if {$hi1 < $lo2 - 1.2 || $hi2 < $lo1 - 1.2} {
-            dict set slot $first [list [llength $ends] $lo1 $hi1]
-            dict set slot $second [list [llength $ends] $lo2 $hi2]
+        set reach_pairs [expr {max($reach_pairs, $span)}]
+        foreach net [list $first $second] {
+            if {$net in $present} { dict set slot $net [list [llength $ends] [expr {-$span}] $span] }
             lappend ends 1e9
-        } else {
-            set span [expr {max(abs($lo1), abs($hi1), abs($lo2), abs($hi2))}]
-            # the inputs run between two VDDA shields
-            if {$first eq "INP"} { lappend shields [llength $ends]; lappend ends 1e9 }
-            dict set slot $first [list [llength $ends] [expr {-$span}] $span]
-            lappend ends 1e9
-            dict set slot $second [list [llength $ends] [expr {-$span}] $span]
-            lappend ends 1e9
-            if {$first eq "INP"} { lappend shields [llength $ends]; lappend ends 1e9 }
         }
+        lappend shields($channel) [llength $ends]
+        lappend ends 1e9
     }
+    set shield_span($channel) [expr {$reach_pairs + 0.6}]
     if {[llength $ends] > 0} { lappend ends 1e9 }
     set order [lsort -real -index 1 [lmap net [dict keys $range] {expr {[dict exists $slot $net] ? [continue] : [list $net [lindex [dict get $range $net] 0]]}}]]
     foreach item $order {
@@ -377,32 +386,39 @@ proc pack {channel} {
     }
     return [list [llength $ends] $slot]
 }
-set shields {}
-foreach channel {a b1 b2 c} { lassign [pack $channel] count($channel) slot($channel) }
+set channels {cp.g cp.sd cn.g cn.sd ln.g ln.sd lp.g lp.sd}
+foreach channel $channels { lassign [pack $channel] count($channel) slot($channel) }
 
-# channel heights fix the nmos row and the capacitors
-set ya [expr {$ptop + $channel_gap}]
-set yb1 [expr {$pbottom - $channel_gap}]
-set yb2 [expr {$yb1 - ($count(b1) - 1) * $track_pitch - 1.5 * $channel_gap}]
-set shift [expr {$yb2 - ($count(b2) - 1) * $track_pitch - $channel_gap - $ntop}]
-set yc [expr {$nbottom + $shift - $channel_gap}]
-set ylow [expr {$yc - ($count(c) - 1) * $track_pitch}]
-set cap_shift [expr {$ylow - 1.5 - $cap_height / 2 - 2 * $park}]
-foreach name [concat {*}[lrange $rows 6 7]] {
-    if {$name eq "tap"} { continue }
+# channel heights fix the rows and the capacitors, from the top down
+set cursor 0
+foreach {row kind centre left right} $rows {
+    set n [expr {max($count($row.g), 1)}]
+    set start($row.g) [expr {$cursor - ($n - 1) * $track_pitch}]
+    set dir($row.g) 1
+    set shift($row) [expr {$start($row.g) - $channel_gap - $rowtop($row)}]
+    set start($row.sd) [expr {$rowbottom($row) + $shift($row) - $channel_gap}]
+    set dir($row.sd) -1
+    set n [expr {max($count($row.sd), 1)}]
+    set cursor [expr {$start($row.sd) - ($n - 1) * $track_pitch - 1.5 * $channel_gap}]
+    if {$row eq "cn"} {
+        set cap_shift [expr {$cursor - 1.0 - $cap_height / 2 - $cap_park}]
+        set cursor [expr {$cursor - $cap_height - 2.5}]
+    }
+}
+foreach name [array names rowof] {
     select cell $name
     set bb [box values]
-    move to [lindex $bb 0] [expr {[lindex $bb 1] + [i $shift]}]
+    move to [lindex $bb 0] [expr {[lindex $bb 1] + [i $shift($rowof($name))]}]
 }
 foreach name {c1 c2} {
     select cell $name
     set bb [box values]
     move to [lindex $bb 0] [expr {[lindex $bb 1] + [i $cap_shift]}]
 }
-foreach channel {a b1 b2 c} start [list $ya $yb1 $yb2 $yc] step {1 -1 -1 -1} {
+foreach channel $channels {
     foreach net [dict keys $slot($channel)] {
         lassign [dict get $slot($channel) $net] k lo hi
-        set track($channel,$net) [expr {$start + $step * $k * $track_pitch}]
+        set track($channel,$net) [expr {$start($channel) + $dir($channel) * $k * $track_pitch}]
         set span($channel,$net) [list $lo $hi]
     }
 }
@@ -427,7 +443,7 @@ proc via3 {x y} {
 }
 foreach pin $pins {
     lassign $pin net channel x y wide
-    if {$channel in {b2 c}} { set y [expr {$y + $shift}] }
+    set y [expr {$y + $shift([lindex [split $channel .] 0])}]
     set yt $track($channel,$net)
     via1 $x $y $wide
     rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
@@ -443,23 +459,26 @@ proc tap {kind x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.4}] [expr {$x + 0.16}] [expr {$y + 0.4}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.3}] [expr {$x + 0.085}] [expr {$y + 0.3}]
 }
-foreach x $ntaps { tap n $x 0 }
-foreach x $ptaps { tap p $x [expr {$park + $shift}] }
-set wleft [expr {$pleft_end - 1.2}]
-set wright [expr {$pright_end + 1.2}]
-rect nwell $wleft [expr {$pbottom - 0.5}] $wright [expr {$ptop + 0.5}]
+foreach item $welltaps {
+    lassign $item row x
+    tap [expr {$rowkind($row) eq "p" ? "n" : "p"}] $x [expr {$park($row) + $shift($row)}]
+}
+foreach {row kind centre left right} $rows {
+    if {$kind ne "p"} { continue }
+    rect nwell [expr {$left_end($row) - 1.2}] [expr {$rowbottom($row) + $shift($row) - 0.5}] [expr {$right_end($row) + 1.2}] [expr {$rowtop($row) + $shift($row) + 0.5}]
+}
 
 # capacitor risers and trunks on metal 4
 foreach riser $risers {
     lassign $riser net x oy
-    set yt $track(c,$net)
-    rect metal4 [expr {$x - 0.3}] [expr {$oy + $cap_shift}] [expr {$x + 0.3}] [expr {$yt + 0.3}]
+    set yt $track(cn.sd,$net)
+    rect metal4 [expr {$x - 0.3}] [expr {$oy + $cap_park + $cap_shift}] [expr {$x + 0.3}] [expr {$yt + 0.3}]
     via3 $x $yt
 }
 foreach net [dict keys $trunk] {
     set x [dict get $trunk $net]
     set ys {}
-    foreach channel {a b1 b2 c} {
+    foreach channel $channels {
         if {[info exists track($channel,$net)]} {
             lappend ys $track($channel,$net)
             via3 $x $track($channel,$net)
@@ -468,25 +487,34 @@ foreach net [dict keys $trunk] {
     rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
 }
 
-# input shields on metal 3, tied to the VDDA track by a metal 4 riser
-set ytop $track(a,VDDA)
-foreach k $shields {
-    set ys [expr {$yb1 - $k * $track_pitch}]
-    rect metal3 [expr {-$reach - 0.4}] [expr {$ys - 0.2}] [expr {$shield_x + 0.2}] [expr {$ys + 0.2}]
-    via3 $shield_x $ys
+# shields on metal 3, tied to the row's supply track by a metal 4 riser at each end
+foreach row {cp cn} supply {VDDA VSS} {
+    set ys [list $track($row.sd,$supply)]
+    set reach_x [expr {$riser_x($row) + 0.2}]
+    foreach channel [list $row.g $row.sd] {
+        set half [expr {max($shield_span($channel), $reach_x)}]
+        foreach k $shields($channel) {
+            set y [expr {$start($channel) + $dir($channel) * $k * $track_pitch}]
+            rect metal3 [expr {-$half}] [expr {$y - 0.2}] $half [expr {$y + 0.2}]
+            lappend ys $y
+        }
+    }
+    foreach x [list [expr {-$riser_x($row)}] $riser_x($row)] {
+        foreach y $ys { via3 $x $y }
+        rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
+    }
 }
-via3 $shield_x $ytop
-rect metal4 [expr {$shield_x - 0.2}] [expr {$yb1 - [lindex $shields end] * $track_pitch}] [expr {$shield_x + 0.2}] $ytop
 
 # tracks on metal 3, the ports labelled at their left ends
 foreach key [array names span] {
     lassign [split $key ,] channel net
     lassign $span($key) lo hi
+    if {$hi - $lo < 0.3} { set lo [expr {$lo - 0.15}]; set hi [expr {$hi + 0.15}] }
     set yt $track($key)
     rect metal3 [expr {$lo - 0.2}] [expr {$yt - 0.2}] [expr {$hi + 0.2}] [expr {$yt + 0.2}]
 }
 set index 0
-foreach port {INP INN CLK OUT VDDA VSS} channel {b1 b1 b1 a a c} {
+foreach port {INP INN CLK OUT VDDA VSS} channel {cp.g cp.g cp.g lp.sd cp.sd cn.sd} {
     set yt $track($channel,$port)
     set lo [lindex $span($channel,$port) 0]
     box [i [expr {$lo - 0.2}]] [i [expr {$yt - 0.1}]] [i $lo] [i [expr {$yt + 0.1}]]
