@@ -153,15 +153,14 @@ proc place_row {row centre left right ycentre} {
     return [list $end(-1) $end(1) $bottom $top]
 }
 
-# every row has a channel above and one below: a pmos row takes its drains and sources above
-# and its gates below, an nmos row the other way round
+# every row takes its gates in the channel above it and its drains and sources in the one below
 # rows and capacitors are parked apart until the channels are sized
 set index 0
 foreach {row kind centre left right} $rows {
     set park($row) [expr {-200 * [incr index]}]
     set rowkind($row) $kind
     lassign [place_row $row $centre $left $right $park($row)] left_end($row) right_end($row) rowbottom($row) rowtop($row)
-    foreach name [concat $left $right $centre] { set rowof($name) $row }
+    foreach name [concat $left $right $centre] { if {$name ne "tap"} { set rowof($name) $row } }
 }
 set cap_park -1200
 
@@ -263,7 +262,7 @@ foreach name {c1 c2} net {dp dn} {
     lappend risers [list VSS [expr {$ox + $a * ([lindex $bottom 0] + [lindex $bottom 1]) / 2.0}] [expr {$oy - $cap_park}]]
 }
 
-# trunks on metal 4 join a net's channels, at the mean of its pins; pairs are placed as mirror images
+# trunks on metal 4 join a net's channels, near the mean of its pins, pairs as mirror images
 set channels_of {}
 set xs_of {}
 foreach pin $pins {
@@ -276,12 +275,10 @@ set reach 0
 foreach pin $pins {
     if {[lindex $pin 0] in {INP INN}} { set reach [expr {max($reach, abs([lindex $pin 2]))}] }
 }
-set shield_x [expr {$reach + 1.2}]
 set cap_reach [expr {$centre_gap / 2 + $cap_width + 1.0}]
-set riser_x(cp) $shield_x
+set riser_x(cp) [expr {$reach + 1.2}]
 set riser_x(cn) [expr {$right_end(cn) + 2.0}]
-set used {}
-foreach x [array get riser_x] { if {[string is double $x]} { lappend used $x [expr {-$x}] } }
+set used [list $riser_x(cp) -$riser_x(cp) $riser_x(cn) -$riser_x(cn)]
 foreach riser $risers { lappend used [lindex $riser 1] }
 # other trunks keep 5 um from those of the preamp outputs and the latch nodes
 set quiet {}
@@ -366,7 +363,10 @@ proc pack {channel} {
             set span [expr {max($span, abs($lo), abs($hi))}]
         }
         set reach_pairs [expr {max($reach_pairs, $span)}]
-        foreach net [list $first $second] {
+        # the nearer track alternates from channel to channel to even out the pair's loads
+        set order [list $first $second]
+        if {[incr ::turns($first)] % 2 == 0} { set order [lreverse $order] }
+        foreach net $order {
             if {$net in $present} { dict set slot $net [list [llength $ends] [expr {-$span}] $span] }
             lappend ends 1e9
         }
