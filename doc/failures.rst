@@ -51,4 +51,11 @@ Magic and the KLayout deck reported metal 3 spacing errors between a metal 3 via
 Drawn comparator decides 1 mV the wrong way
 -------------------------------------------
 
-The first extracted comparator decided +1 mV or -1 mV wrongly in comp_delay at every corner, and took about 12 ns at slow_cold where the schematic takes 4.9 ns. The channel router gives the internal nets 15 to 45 fF of wiring (tail 45 fF, dp and dn 38 fF each, the latch nodes 27 fF), against the 1 to 3 fF of the estimates. In the first routing the track of q ran beside INN with 1.5 fF between them, so each decision left about 6 mV on the floating N top plate until the next sampling, and CLK coupled 0.4 fF into INP and 0.1 fF into INN. The input tracks now run between two VDDA shields and no trunk crosses them, which brings every switching net below 0.21 fF on INP and INN. The pairs of the latch and preamp now take their tracks first, nearest the rows, with an empty track between pairs, and other trunks keep 2.5 um from theirs. A threshold search on the extracted netlist at slow_cold (the comp_delay circuit, six steps of bisection) still finds -1.81 mV after a low decision and -1.69 mV after a high one. With the wiring capacitors between dp or dn and any switching net removed from the netlist of the previous routing, the same search found -0.81 and -0.56 mV, and with only those to idle and busy removed from the present one, -1.19 and -1.06 mV, so the offset comes from the preamp outputs' coupling to the nets that move while the latch regenerates. In comp_delay the extracted comparator decides one of its four strobes wrongly at every corner, and its positive decision takes 12.6 ns at slow_cold, 7.0 ns at typical and 5.0 ns at fast_hot. In adc_power at typical it raises the VDDA current from 8.24 uA (schematic) to 28.6 uA, which puts the analog current at 30.9 uA, over the specification's 30 uA. The converter benches therefore still simulate the schematic. This failure is open.
+The first extracted comparator decided +1 mV or -1 mV wrongly in comp_delay at every corner, and took about 12 ns at slow_cold where the schematic takes 4.9 ns. The channel router gives the internal nets 15 to 45 fF of wiring (tail 45 fF, dp and dn 38 fF each, the latch nodes 27 fF), against the 1 to 3 fF of the estimates. In the first routing the track of q ran beside INN with 1.5 fF between them, so each decision left about 6 mV on the floating N top plate until the next sampling, and CLK coupled 0.4 fF into INP and 0.1 fF into INN. The input tracks now run between two VDDA shields and no trunk crosses them, which brings every switching net below 0.21 fF on INP and INN. The pairs of the latch and preamp now take their tracks first, nearest the rows, with an empty track between pairs, and other trunks keep 2.5 um from theirs. A threshold search on the extracted netlist at slow_cold (the comp_delay circuit, six steps of bisection) still finds -1.81 mV after a low decision and -1.69 mV after a high one. With the wiring capacitors between dp or dn and any switching net removed from the netlist of the previous routing, the same search found -0.81 and -0.56 mV, and with only those to idle and busy removed from the present one, -1.19 and -1.06 mV, so the offset comes from the preamp outputs' coupling to the nets that move while the latch regenerates. In comp_delay the extracted comparator decides one of its four strobes wrongly at every corner, and its positive decision takes 12.6 ns at slow_cold, 7.0 ns at typical and 5.0 ns at fast_hot. In adc_power at typical it raises the VDDA current from 8.24 uA (schematic) to 28.6 uA, which puts the analog current at 30.9 uA, over the specification's 30 uA. The converter benches therefore kept the schematic until the layout described below.
+
+Drawn comparator decides 1 mV the wrong way: fix
+------------------------------------------------
+
+Removing groups of wiring capacitors from the extracted netlist located the fault. At slow_cold the comparator decided 1 mV correctly with only the capacitors to the supplies, or with those and the couplings inside the core (input pair, preamp outputs, latch), but not with the couplings between the core and the logic (idle, clear, CLK, lpb, lnb). These reached one side of a pair only, because their trunks ran 2.5 um from a trunk of ap, an or a latch node. The couplings among the logic nets, above all 17 fF between lpb and lnb on adjacent tracks, added about 3 ns. At fast_hot the same test showed that a difference of about 0.6 fF between the supply capacitances of lp and ln was enough to move the offset past +1 mV, where the schematic has +0.52 mV.
+
+The layout now places the core (input pair, latch, buffers and equalizer) in its own pmos and nmos rows, the capacitors below them and the logic in a second pair of rows below the capacitors, so the logic tracks share no channel with the core. Every gate contact is on top of its device, which puts the input tracks in a channel above the core that otherwise carries only the latch nodes, CLK and idle. Devices right of the centre are mirrored. The preamp outputs, the latch nodes, their sources and the inputs take two tracks of the same symmetric span between supply shields, and the nearer track of each pair alternates from channel to channel. Other trunks keep 5 um from those of the pairs, and lpb and lnb are packed as ordinary nets. With `signoff run signoff/sar_comp.toml` the extracted comparator decides 1 mV in 9.97 ns at slow_cold, and `signoff sim signoff/soatrim.toml comp_delay --samples 0` decides all four strobes in 5.40 ns at typical and 3.83 ns at fast_hot. The wiring totals 441 fF (579 fF before) and the area is 4057 um2 (5438 um2 before). The dynamic current of that wiring at 13 MHz raises the VDDA current of adc_power at typical from 8.24 uA on the schematic to 20.5 uA, and the analog current to 22.8 uA.

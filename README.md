@@ -55,7 +55,15 @@ Every figure below comes from the schematic (no block is drawn yet) and was made
 | logic_bench_failures, logic_bench_conversions | 0, 1024 at least | 0, 2064 | | | logic_bench (Icarus) |
 | logic_reset_unknown | 0 | 0 | | | logic_reset (Icarus) |
 
-The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and every extracted-layout figure are not built yet and stand in `signoff/pending` with the layouts and the two faults that wait for them. The mismatch draws of adc_ripple exceed the 0.5 LSB stretch goal in one draw (0.625 LSB). comp_delay at fast_hot is not a row of the specification and was not run there. The comparator's offset at fast_hot, made by its kickback through the plate drivers, is now held to +0.52 mV by a delayed preamp reset (doc/failures.rst), and comp_delay decides all four strobes at every corner on the schematic (4.91 ns at slow_cold, 2.36 ns at typical, 1.52 ns at fast_hot, `signoff sim signoff/soatrim.toml comp_delay --schematic`). Its drawn layout does not yet decide 1 mV correctly.
+The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and every extracted-layout figure but the comparator's are not built yet and stand in `signoff/pending` with the DAC layout and the two faults that wait for them. The mismatch draws of adc_ripple exceed the 0.5 LSB stretch goal in one draw (0.625 LSB). comp_delay at fast_hot is not a row of the specification and was not run there. The comparator's offset at fast_hot, made by its kickback through the plate drivers, is now held to +0.52 mV by a delayed preamp reset (doc/failures.rst), and comp_delay decides all four strobes at every corner on the schematic (4.91 ns at slow_cold, 2.36 ns at typical, 1.52 ns at fast_hot, `signoff sim signoff/soatrim.toml comp_delay --schematic`). The figures of the table come from the schematic, and the converter benches now simulate the extracted comparator instead (next table).
+
+The extracted comparator gives the following figures, from `signoff run signoff/sar_comp.toml` (slow_cold row) and from `signoff sim signoff/soatrim.toml BENCH --corner CORNER --samples 0` with its layout in the converter benches (the other rows). The whole configuration has not been run with it.
+
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| comparator_decision_extracted, comparator_decision (1 mV, worse polarity) | 12 ns at slow_cold | 5.40 ns | 9.97 ns | 3.83 ns | comp_delay |
+| comp_wrong_decisions | 0 | 0 | 0 | 0 | comp_delay |
+| analog_current (VDDA 20.5 uA, VREF 2.29 uA; VDDD 1.89 uA reported) | 30 uA at typical | 22.8 uA | | | adc_power |
 
 ## Sign-off
 
@@ -81,7 +89,7 @@ The whole `signoff run` of `bash .ci/run` on commit d0937b2, on 8 cores, took 93
 
 ## Layout
 
-The comparator is drawn by `layout/sar_comp.tcl` from the kit's device generators in Magic, with the input pair common-centroid, the latch and its loads mirrored about the pair, and the two integration capacitors below. `make` writes build/gds/sar_comp.gds and `make sar-comp-png` draws doc/sar_comp_layout.png from it. signoff/sar_comp.toml checks its DRC, LVS and extracted decision time. The extraction does not yet decide 1 mV correctly, so the converter benches of signoff/soatrim.toml still simulate the comparator's schematic (doc/failures.rst).
+The comparator is drawn by `layout/sar_comp.tcl` from the kit's device generators in Magic, with the input pair common-centroid, the latch and its loads mirrored inside the pair, the two integration capacitors below the core and the preamp and latch logic below them. `make` writes build/gds/sar_comp.gds and `make sar-comp-png` draws doc/sar_comp_layout.png from it. signoff/sar_comp.toml checks its DRC, LVS and extracted decision time, and signoff/soatrim.toml simulates the comparator from its extraction (4057 um2, 441 fF of wiring). The core and the logic are drawn in separate row pairs, and the pairs of the preamp and latch run on symmetric tracks between supply shields (doc/failures.rst).
 
 ## Documents
 
