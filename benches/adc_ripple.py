@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from soatrim import converter, dc, ripple, spice
+from soatrim import converter, dc, ripple, spice, sweep
 
 TRIM_CODE = 64
 # 1 ns steps over the 27.03 ns ripple period
@@ -16,19 +16,17 @@ def main():
     folder = spice.work_folder()
     cpu = simulated = 0.0
 
+    # delay sweep in one deck, with the blocks driven from sources in place of the controller
     # the MSB decision holds the sampling instant, where coupling that only the P side sees lands
-    probes = ripple.decision_probes(edges=(4,))
     start = dc.volts_at(512)
-    swept = {}
-    for delay in [None, *SWEEP_DELAYS]:
-        wave = None if delay is None else converter.Ripple(delay)
-        name = "sweep_clean" if delay is None else f"sweep_{delay * 1e9:04.1f}ns"
-        swept[delay], seconds = converter.probe([start], TRIM_CODE, folder, name, probes, ripple=wave)
-        cpu += seconds
-        simulated += max(at for _, _, at in probes) + 2e-9
-    print(f"* sweep: {len(swept)} runs, {simulated * 1e6:.3f} us simulated, {cpu:.1f} s CPU")
-    clean = swept.pop(None)
-    disturbance = {delay: ripple.disturbance(clean, values) for delay, values in swept.items()}
+    (clean, swept), seconds = sweep.run(start, TRIM_CODE, SWEEP_DELAYS, folder, "sweep")
+    cpu += seconds
+    simulated += (len(SWEEP_DELAYS) + 1) * sweep.STOP
+    print(f"* sweep: {len(SWEEP_DELAYS) + 1} cases in one run, {simulated * 1e6:.3f} us simulated, {cpu:.1f} s CPU")
+    print(f"* sweep clean TOPP - TOPN at the MSB decision: {clean * 1e3:+.4f} mV")
+    disturbance = {delay: abs(value - clean) for delay, value in swept.items()}
+    print(f"* sweep disturbance by delay: "
+          f"{' '.join(f'{delay * 1e9:.0f}:{value * 1e3:.3f}' for delay, value in disturbance.items())} mV")
     worst = ripple.worst_delays(disturbance, CONVERSION_DELAYS)
     print(f"sweep_worst_mv = {disturbance[worst[0]] * 1e3:.4f}")
     for rank, delay in enumerate(worst):

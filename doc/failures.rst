@@ -42,3 +42,8 @@ Converter benches overloaded the machine
 ----------------------------------------
 
 adc_dc, adc_ripple and dac_trim started two to four ngspice runs at once, although signoff counts one core for each run of a bench, and the load average reached 25 on 8 cores. The whole CI took 7.4 CPU-hours. Every bench now runs one ngspice at a time, and the converter decks run at reltol=3e-4 in place of 1e-4, which is about 30 % cheaper while every decision still follows the comparator input to well under 0.2 mV.
+
+Light ripple sweep at the converter's tolerance
+-----------------------------------------------
+
+The first version of the single-deck delay sweep ran at the converter's reltol=3e-4 and chose 12 ns in place of 3 ns as the fourth worst delay (0.23 mV at 12 ns and 0.20 mV at 3 ns, where the converter decks give 0.17 and 0.20 mV). Its clean case sat 23 uV away from the same deck at reltol=1e-4, and delays with no ripple edge near an event moved by up to 0.1 mV (0.12 mV at 23 ns against 0.04 mV in the converter decks). The controller's lines also reached the blocks 30 ps late. The sweep now runs at reltol=1e-4 with its line sources 30 ps earlier, and gives the converter decks' four worst delays within 4 %.

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from soatrim import converter, dc, ripple, spice
+from soatrim import converter, dc, ripple, spice, sweep
 
 
 def table_with(codes, supply=1.8, middle_level=None):
@@ -228,3 +228,66 @@ def test_run_stops_after_the_last_eoc():
     stop = converter.stop_time(8)
     assert stop > converter.FIRST_FALL + 8 * converter.FRAME + converter.PERIOD
     assert stop < converter.FIRST_FALL + 8 * converter.FRAME + 2 * converter.PERIOD
+
+
+def test_sweep_cases_read_by_delay():
+    log = "case00 = -6.75e-04\ncase01 = -5.30e-05\ncase02 = -7.00e-04\n"
+    clean, values = sweep.read_cases(log, [16e-9, 2e-9])
+    assert clean == pytest.approx(-6.75e-4)
+    assert values == {16e-9: pytest.approx(-5.30e-5), 2e-9: pytest.approx(-7.00e-4)}
+
+
+def test_sweep_case_missing_repeated_or_garbled_refused():
+    with pytest.raises(spice.SimulationError, match="case02"):
+        sweep.read_cases("case00 = 1e-4\ncase01 = 2e-4\n", [16e-9, 2e-9])
+    with pytest.raises(spice.SimulationError, match="case01"):
+        sweep.read_cases("case00 = 1e-4\ncase01 = 2e-4\ncase01 = 3e-4\n", [16e-9])
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        sweep.read_cases("case00 = 1e-4\ncase01 = failed\n", [16e-9])
+
+
+def test_sweep_ripple_keeps_its_phase_to_frame_zero():
+    period = 1 / 37e6
+    for delay in (0.0, 16e-9, 27e-9):
+        start = sweep.ripple_start(delay, 37e6)
+        converter_start = converter.CLOCK_FALL + delay - converter.FIRST_FALL
+        periods = (start - sweep.FRAME_START - converter_start) / period
+        assert periods == pytest.approx(round(periods), abs=1e-9)
+        assert 0 <= start and sweep.SAMPLING - start >= sweep.RIPPLE_LEAD
+
+
+def test_sweep_front_end_drops_the_controller():
+    text = (spice.ROOT / "spice/sar_adc.spice").read_text()
+    front = sweep.front_end(text)
+    assert front.splitlines()[0].split()[-len(sweep.FRONT_PORTS):] == sweep.FRONT_PORTS
+    assert "RST_N" not in front.splitlines()[0] and "DOUT9" not in front
+    assert not any(line.split()[0].lower().startswith(("a", ".model")) for line in front.splitlines() if line)
+    assert "xbts l_ts VSS VSS VDDD VDDD ts sky130_fd_sc_hd__buf_1" in front
+    with pytest.raises(spice.SimulationError, match="no subcircuit"):
+        sweep.front_end(text.replace("sar_adc", "sar_top"))
+    with pytest.raises(spice.SimulationError, match="l_ts"):
+        sweep.front_end(text.replace("xbts l_ts", "xbts l_tsx"))
+
+
+def test_sweep_lines_start_in_tracking_and_apply_the_msb_trial():
+    sources = dict(line.split(" ", 1) for line in sweep.line_sources().splitlines() if line.startswith("v"))
+    assert sources["vl_upn5"].startswith("l_upn5_src 0 pwl(0 0 ")
+    assert sources["vl_upn9"].startswith("l_upn9_src 0 pwl(0 {vdd} ")
+    assert sources["vl_upn8"] == "l_upn8_src 0 {vdd}"
+    assert sources["vl_dn9"] == "l_dn9_src 0 0"
+    assert sources["vl_dn4"] == "l_dn4_src 0 {vdd}"
+    assert sources["vl_dn5"].startswith("l_dn5_src 0 pwl(0 0 ")
+    changes = {net: float(text.split()[4]) for net, text in sources.items() if "pwl" in text}
+    fall = sweep.FRAME_START + 3 * converter.PERIOD
+    assert changes["vl_ts"] < changes["vl_sb"] < changes["vl_upn9"] == pytest.approx(fall + sweep.LINE_START_FALL)
+    assert changes["vl_sb"] < sweep.DECISION
+
+
+def test_sweep_deck_runs_each_case_once_after_its_own_ripple():
+    text = sweep.deck(0.6, 64, [16e-9, 2e-9])
+    control = text[text.index(".control"):]
+    assert control.count("\ntran ") == 3
+    assert [line.split()[2] for line in control.splitlines() if line.startswith("meas")] == ["case00", "case01", "case02"]
+    alters = [line for line in control.splitlines() if line.startswith("alter @vripa")]
+    assert alters[0].split()[4:6] == ["-0.0", "0.0"] and alters[1].split()[4:6] == ["-0.025", "0.025"]
+    assert "d_cosim" not in text and "sar_front" in text
