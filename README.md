@@ -110,7 +110,7 @@ The row for reltol=3e-4 is the new setting. A 2 ns maximum step cut the time poi
 
 A deck of 16 inputs 1/16 LSB apart across the mid-scale transition, at reltol=3e-4, placed 16 decisions within 0.5 mV of zero about 60 uV apart, and every one fell on the side of a single threshold near +0.07 mV that its input called for. adc_dc prints decision_overlap_mv, the worst overlap within any of its decks of the comparator inputs of kept and cleared decisions (0.4 mV or less means that every decision further than 0.2 mV from the deck's threshold went the right way). At typical and slow_cold every deck has a gap between them. At fast_hot the test_range deck overlaps by 2.7 mV, and the same deck at reltol=1e-4 gives the same bits with inputs within 15 uV, which puts the overlap on the comparator's memory (see Results).
 
-adc_ripple's delay sweep runs as one deck (`soatrim/sweep.py`) that drives the blocks from sources through the same kit cells in place of the controller and simulates its 29 cases of 0.31 us one after another at reltol=1e-4. On the schematic at typical it took 107 s of CPU (run outside signoff at 07:49 UTC) against 212 s for the 29 converter decks of the adc_ripple run at 06:43 UTC, and it gave the same four worst delays, 16, 2, 25 and 3 ns, with 0.62, 0.44, 0.31 and 0.19 mV against 0.60, 0.45, 0.30 and 0.20 mV. The fifth, 12 ns, follows closely at 0.18 mV (0.17 mV in the converter decks).
+adc_ripple's delay sweep runs as one deck (`soatrim/sweep.py`) that drives the blocks from sources through the same kit cells in place of the controller and simulates its 29 cases of 0.31 us one after another at reltol=1e-4. On the schematic at typical it took 107 s of CPU (run outside signoff at 07:49 UTC) against 212 s for the 29 converter decks of the adc_ripple run at 06:43 UTC, and it gave the same four worst delays, 16, 2, 25 and 3 ns, with 0.62, 0.44, 0.31 and 0.19 mV against 0.60, 0.45, 0.30 and 0.20 mV. The fifth, 12 ns, follows closely at 0.18 mV (0.17 mV in the converter decks). In the whole bench, run with `signoff sim` at typical at 07:50 UTC, the sweep took 102 s and the bench 703 s of ngspice CPU against 804 s before, with the same figures apart from sweep_worst_mv (0.6207 mV against 0.6001 mV).
 
 ### CPU plan
 
