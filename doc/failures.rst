@@ -113,3 +113,8 @@ Drawn comparator decides 1 mV the wrong way: fix
 Removing groups of wiring capacitors from the extracted netlist located the fault. At slow_cold the comparator decided 1 mV correctly with only the capacitors to the supplies, or with those and the couplings inside the core (input pair, preamp outputs, latch), but not with the couplings between the core and the logic (idle, clear, CLK, lpb, lnb). These reached one side of a pair only, because their trunks ran 2.5 um from a trunk of ap, an or a latch node. The couplings among the logic nets, above all 17 fF between lpb and lnb on adjacent tracks, added about 3 ns. At fast_hot the same test showed that a difference of about 0.6 fF between the supply capacitances of lp and ln was enough to move the offset past +1 mV, where the schematic has +0.52 mV.
 
 The layout now places the core (input pair, latch, buffers and equalizer) in its own pmos and nmos rows, the capacitors below them and the logic in a second pair of rows below the capacitors, so the logic tracks share no channel with the core. Every gate contact is on top of its device, which puts the input tracks in a channel above the core that otherwise carries only the latch nodes, CLK and idle. Devices right of the centre are mirrored. The preamp outputs, the latch nodes, their sources and the inputs take two tracks of the same symmetric span between supply shields, and the nearer track of each pair alternates from channel to channel. Other trunks keep 5 um from those of the pairs, and lpb and lnb are packed as ordinary nets. With `signoff run signoff/sar_comp.toml` the extracted comparator decides 1 mV in 9.97 ns at slow_cold, and `signoff sim signoff/soatrim.toml comp_delay --samples 0` decides all four strobes in 5.40 ns at typical and 3.83 ns at fast_hot. The wiring totals 441 fF (579 fF before) and the area is 4057 um2 (5438 um2 before). The dynamic current of that wiring at 13 MHz raises the VDDA current of adc_power at typical from 8.24 uA on the schematic to 20.5 uA, and the analog current to 22.8 uA.
+
+Light ripple sweep at the converter's tolerance
+-----------------------------------------------
+
+The first version of the single-deck delay sweep ran at the converter's reltol=3e-4 and chose 12 ns in place of 3 ns as the fourth worst delay (0.23 mV at 12 ns and 0.20 mV at 3 ns, where the converter decks give 0.17 and 0.20 mV). Its clean case sat 23 uV away from the same deck at reltol=1e-4, and delays with no ripple edge near an event moved by up to 0.1 mV (0.12 mV at 23 ns against 0.04 mV in the converter decks). The controller's lines also reached the blocks 30 ps late. The sweep now runs at reltol=1e-4 with its line sources 30 ps earlier, and gives the converter decks' four worst delays within 4 %.
