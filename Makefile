@@ -59,7 +59,9 @@ crossed: rtl
 sar-comp-gds: build/gds/sar_comp.gds
 
 build/gds/sar_comp.gds: layout/sar_comp.tcl
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sar_comp.tcl
+	mkdir -p build/gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sar_comp.tcl < /dev/null > build/gds/sar_comp.log 2>&1 || (cat build/gds/sar_comp.log; exit 1)
+	test -s $@
 
 sar-comp-png: build/gds/sar_comp.gds
 	$(KLAYOUT) -zz -r layout/sar_comp_png.py -rd gds=$< -rd png=doc/sar_comp_layout.png

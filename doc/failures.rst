@@ -118,3 +118,8 @@ Light ripple sweep at the converter's tolerance
 -----------------------------------------------
 
 The first version of the single-deck delay sweep ran at the converter's reltol=3e-4 and chose 12 ns in place of 3 ns as the fourth worst delay (0.23 mV at 12 ns and 0.20 mV at 3 ns, where the converter decks give 0.17 and 0.20 mV). Its clean case sat 23 uV away from the same deck at reltol=1e-4, and delays with no ripple edge near an event moved by up to 0.1 mV (0.12 mV at 23 ns against 0.04 mV in the converter decks). The controller's lines also reached the blocks 30 ps late. The sweep now runs at reltol=1e-4 with its line sources 30 ps earlier, and gives the converter decks' four worst delays within 4 %.
+
+Sampling spread at slow_cold with the drawn DAC
+-----------------------------------------------
+
+The first sign-off with the drawn DAC failed the project row sample_tau_spread at slow_cold (0.59 ns against 0.5 ns). The 1 Cu plate tracked 0.8 V with a 0.68 ns time constant, because its bottom-plate bus in the drawn array carries about as much wiring as the unit itself, and its gate had been sized at half the 2 Cu gate for the unit alone. That gate is now the 2 Cu gate, and the spread at slow_cold is 0.25 ns (0.23 ns at ss with low passives).

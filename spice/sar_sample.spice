@@ -16,9 +16,10 @@ xn8 VIN sbp BP8 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xp8 VIN sbn BP8 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn7 VIN sbp BP7 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp7 VIN sbn BP7 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1 Cu plate: half the 2 Cu gate, above the lvt minimum width of 0.42 um
-xn6 VIN sbp BP6 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp6 VIN sbn BP6 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 Cu plate: the 2 Cu gate, because the drawn DAC's bus to this one unit adds as much wiring
+* as the unit itself, and half the gate left 0.68 ns at 0.8 V, slow_cold
+xn6 VIN sbp BP6 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp6 VIN sbn BP6 VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire-load estimates
 cw_vin VIN VSS 15f
