@@ -25,7 +25,7 @@ Every analog block is one hand-written SPICE subcircuit in `spice/`, and `spice/
 | VSS | ground | | |
 | CLK | input | VDDD | 13 MHz, 50 % duty |
 | RST_N | input | VDDD | active low, asynchronous assertion |
-| TRIM[6:0] | input | VDDD | static Cd2 code, 0.124 Cu a step, mid code 64 |
+| TRIM[6:0] | input | VDDD | static Cd2 code, about 0.12 Cu a code, mid code 64 |
 | DOUT[9:0] | output | VDDD | result, straight binary, updated at every EOC |
 | EOC | output | VDDD | one-cycle pulse at every DOUT update |
 
@@ -35,84 +35,79 @@ While RST_N is low, and until the first frame starts, the controller holds the t
 
 ## Results
 
-Every figure in the first table comes from the schematic (before any block was drawn) and was made by `signoff run signoff/soatrim.toml` inside `bash .ci/run` on a clean clone of commit d0937b2, on 8 cores. In that commit the ripple sweep read all ten decisions at each delay; it now reads the MSB decision only, which can change the four delays chosen and so the ripple figures. The slow_cold runs of adc_dc and adc_ripple did not finish within their 60-minute limit, so those cells read not finished. Residuals are after the production trim (code found at typical and held) and the two-point fit, at inputs placed on fitted code centres.
+Every figure in this table was made by `signoff run signoff/soatrim.toml` inside `bash .ci/run` on a clean clone of commit 8ac8cf5, on 8 cores. The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. Residuals are after the production trim (code found at typical and held) and the two-point fit, at inputs placed on fitted code centres, so they read whole codes. The held-code boundary step beside them gives the fraction.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| conversion_typical, conversion (range residual) | 1 LSB typical, 1.5 LSB | 0.00 LSB | not finished | 1.00 LSB | adc_dc |
-| boundary_residual_typical, boundary_residual | 1 LSB typical, 1.5 LSB | 0.00 LSB | not finished | 0.00 LSB | adc_dc |
-| code at 0 V and 1.2 V (no clipping) | inside 0 to 1023 | 32, 991 | not finished | 32, 995 | adc_dc |
-| dac_trimmed_error | 0.25 LSB | 0.006 LSB | 0.056 LSB | 0.090 LSB | dac_trim |
-| dac_trimmed_error_mismatch (10 draws, code per draw) | 0.25 LSB | 0.003 to 0.049 LSB | | | dac_trim |
-| dac_untrimmed_error (printed, mid code 64) | | -0.006 LSB | 0.056 LSB | -0.090 LSB | dac_trim |
-| held-code drift (printed) | | | +0.062 LSB | -0.083 LSB | dac_trim |
-| unit_capacitor | 20 fF at least | 22.45 fF | 26.48 fF | 18.88 fF | dac_trim |
-| trim_reach_low, trim_reach_high | 4 Cu at least | 7.75, 7.65 Cu | 7.91, 7.56 Cu | 7.55, 7.78 Cu | dac_trim |
-| trim_step | 0.2 Cu | 0.124 Cu | 0.124 Cu | 0.124 Cu | dac_trim |
-| comparator_decision (1 mV, worse polarity) | 12 ns at slow_cold | | 4.63 ns | | comp_delay |
-| ripple_shift, ripple_shift_stretch | 1 LSB, 0.5 LSB stretch | 0.25 LSB | not finished | 0.375 LSB | adc_ripple |
-| ripple_shift_mismatch (4 draws at typical) | 1 LSB | 0.625, 0.375, 0.500, 0.375 LSB | | | adc_ripple |
-| analog_current (VDDA 7.05 uA, VREF 3.17 uA; VDDD 1.57 uA reported) | 30 uA at typical | 10.2 uA | | | adc_power |
-| sample_tau_max, sample_tau_spread (project rows) | 2 ns, 0.5 ns | 0.12, 0.04 ns | 0.39, 0.32 ns | 0.10, 0.02 ns | sample_tau |
-| logic_bench_failures, logic_bench_conversions | 0, 1024 at least | 0, 2064 | | | logic_bench (Icarus) |
-| logic_reset_unknown | 0 | 0 | | | logic_reset (Icarus) |
+| conversion_typical, conversion (range residual) | 1 LSB typical, 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | adc_dc |
+| boundary_residual_typical, boundary_residual | 1 LSB typical, 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | adc_dc |
+| boundary step at the run's corner, code held (printed) | | -0.118 LSB | +0.026 LSB | -0.333 LSB | adc_dc |
+| code at 0 V and 1.2 V (printed) | inside 0 to 1023 | 32, 991 | 32, 990 | 32, 992 | adc_dc |
+| vcm_error (project row) | 5 mV | 0.916 mV | 0.916 mV | 1.25 mV | adc_dc |
+| VCM after an input step above 2 LSB (printed) | | 21.1 mV | 22.6 mV | 19.6 mV | adc_dc |
+| dac_trimmed_error | 0.25 LSB | 0.131 LSB | 0.187 LSB | 0.0581 LSB | dac_trim |
+| dac_trimmed_error_mismatch (10 draws, code per draw) | 0.25 LSB | 0.024 to 0.132 LSB | | | dac_trim |
+| dac_untrimmed_error (printed, mid code 64) |  | -0.0296 LSB | 0.0316 LSB | -0.108 LSB | dac_trim |
+| unit_capacitor | 20 fF at least, typical | 23.8 fF |  |  | dac_trim |
+| trim_reach_low | 4 Cu at least | 7.64 Cu | 7.8 Cu | 7.44 Cu | dac_trim |
+| trim_reach_high | 4 Cu at least | 7.6 Cu | 7.52 Cu | 7.7 Cu | dac_trim |
+| trim_step | 0.2 Cu | 0.161 Cu | 0.156 Cu | 0.168 Cu | dac_trim |
+| comparator_decision (typical and fast_hot printed) | 12 ns at slow_cold | 5.41 ns | 9.79 ns | 3.82 ns | comp_delay |
+| comp_wrong_decisions (project row) | 0 | 0 | 0 | 0 | comp_delay |
+| comp_noise (printed, from .noise) |  | 59.2 uV | 42.9 uV | 79.4 uV | comp_noise |
+| ripple_shift, ripple_shift_stretch | 1 LSB, 0.5 LSB stretch | 0.25 LSB | 0.375 LSB | 0.375 LSB | adc_ripple |
+| ripple_shift_mismatch (4 draws at typical) | 1 LSB | 0.375, 0.125, 0.375, 0.500 LSB | | | adc_ripple |
+| ripple_sweep (printed) |  | 0.434 mV | 0.726 mV | 0.237 mV | adc_ripple |
+| analog_current | 30 uA at typical | 23.4 uA |  |  | adc_power |
+| sample_tau_max (project row) | 2 ns | 0.139 ns | 0.335 ns | 0.115 ns | sample_tau |
+| sample_tau_spread (project row) | 0.5 ns | 0.0524 ns | 0.249 ns | 0.0278 ns | sample_tau |
+| logic_bench_failures, logic_bench_conversions | 0, 1024 at least | 0, 2064 |  |  | logic_bench (Icarus) |
+| logic_reset_unknown | 0 | 0 |  |  | logic_reset (Icarus) |
 
-The model rows (model_sndr, model_agreement and the stretch DNL row) and the controller's OpenROAD flow rows are not built yet and stand in `signoff/pending` with the comparator's layout and the circuit fault that waits for the model. The mismatch draws of adc_ripple exceed the 0.5 LSB stretch goal in one draw (0.625 LSB). comp_delay at fast_hot is not a row of the specification and was not run there. An earlier comp_delay run at fast_hot, made at ngspice's default tolerance, decided +1 mV the wrong way, which was put down to the comparator's kickback through the arrays; it has not been rerun, so the comparator at fast_hot remains open work.
+The run ended SIGNOFF OPEN: every built row above was met, and the four faults were caught. The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and the circuit fault that waits for the model are not built yet and stand in `signoff/pending`. signoff/sar_dac.toml and signoff/sar_comp.toml ended SIGNOFF PASS in the same run. The trim code that dac_trim picks at typical is 62, where code 64 would leave 0.030 LSB, so the trimmed error at typical (0.131 LSB) is above the 0.06 LSB that the architecture budgets, though inside the specification's 0.25 LSB. The same DAC with the earlier plan of sixteen inputs a code picked 63 (0.074 LSB).
 
-## Drawn DAC
+## Drawn blocks
 
-sar_dac is drawn by `layout/sar_dac.tcl` in Magic from the kit's generators (cap_mim_m3_1 units and nfet_01v8 switches), and `make layout` writes `build/gds/sar_dac.gds`. The P array sits on the left and the N replica mirrors it on the right, each in a grid of 26 by 12 units at 4.8 um by 6.2 um inside a ring of dummies. The MSB row lies at the top edge, symmetric about the centre column, with a row of dummies below it that holds the bridge, so no bottom-plate track runs under or beside the MSB node. The LSB segment and Cd2's fixed part fill the rows below, point-symmetric about their own centre on the same column, and the trim bank lies beside them. Top plates run on metal 4 along the rows, the LSB node joins them down one gap between the LSB block and the trim bank, and bottom plates reach their buses on metal 2 tracks under the units. The LSB buses stop short of the spine, which comes down past their ends to the LSB node's reset switch. Each trim unit shares its bottom plate with its series units and nothing else, and its own switch sits under that plate. `make layout-plot` draws `doc/sar_dac_layout.png`.
+The DAC and the comparator are drawn by Magic Tcl scripts from the kit's device generators, and `make` writes their GDS under `build/gds`. Each has a configuration of kind analog with DRC, LVS and one row of its own, and `signoff/soatrim.toml` simulates both from their extractions. The pictures are made by `make layout-plot` (`doc/sar_dac_layout.png`) and `make sar-comp-png` (`doc/sar_comp_layout.png`).
 
-The extracted DAC is what every bench of `signoff/soatrim.toml` simulates, and `signoff/sar_dac.toml` holds it to the specification's 0.25 LSB after trim at every corner, with DRC, LVS and a layout fault (`tests/faults/dac_lsb_unit_wrong_bus.patch`, caught by LVS). The figures below come from the extracted DAC with the drivers' schematic, at the kit's corners with no mismatch unless a row says so. They were made by `signoff sim signoff/soatrim.toml dac_trim --corner typical -j 1` (with its ten draws), the same at slow_cold and fast_hot with `--samples 0`, and `signoff run signoff/sar_dac.toml -j 1`, which gave the same three corner values.
+sar_dac (`layout/sar_dac.tcl`, 24012 um2) places the P array on the left and the N replica, mirrored, on the right, each a grid of 26 by 12 units at 4.8 um by 6.2 um inside a ring of dummies. The MSB row lies at the top edge, common-centroid about the centre column, with a row of dummies below it that holds the bridge, so no bottom-plate track runs under or beside the MSB node. The LSB segment and Cd2's fixed part fill the rows below, point-symmetric about their own centre on the same column, and the trim bank lies beside them. Top plates run on metal 4 along the rows, the LSB node joins them down one gap between the LSB block and the trim bank, and bottom plates reach their buses on metal 2 tracks under the units. Each trim unit shares its bottom plate with its series units and nothing else, and its own switch sits under that plate, so every bit stays binary with its junctions. A planted fault (`tests/faults/dac_lsb_unit_wrong_bus.patch`) connects one LSB unit to the neighbouring bus and is caught by LVS.
 
-| Figure | typical | slow_cold | fast_hot | Run |
+sar_comp (`layout/sar_comp.tcl`, 4057 um2) draws the core (input pair, latch, buffers and equalizer) in its own row pair with the two integration capacitors directly below, and the preamp and latch logic in a second row pair below them, so the two share no routing channel. The input pair is common-centroid (ABBA BAAB), the latch and its loads are mirrored about the pair, and the pairs dp/dn, lp/ln, ap/an and INP/INN each run on two tracks of the same span between supply shields.
+
+| Figure | Limit | Schematic | Extracted | Runs |
 |---|---|---|---|---|
-| area | 24012 um2 | | | `signoff run signoff/sar_dac.toml` |
-| Cp3, extracted, printed by dac_trim | 14.2 fF (0.60 Cu) | 14.5 fF (0.52 Cu) | 14.1 fF (0.70 Cu) | dac_trim |
-| trim code found at typical and held | 63 | | | dac_trim |
-| dac_trimmed_error | 0.074 LSB | 0.130 LSB | 0.002 LSB | dac_trim |
-| dac_trimmed_error_mismatch (10 draws, code per draw, 61 to 64) | 0.024 to 0.107 LSB | | | dac_trim |
-| dac_untrimmed_error (mid code 64) | -0.030 LSB | 0.032 LSB | -0.108 LSB | dac_trim |
-| held-code drift | | +0.056 LSB | -0.072 LSB | dac_trim |
-| unit_capacitor | 23.79 fF | 27.81 fF | 20.19 fF | dac_trim |
-| trim_reach_low, trim_reach_high | 7.64, 7.60 Cu | 7.80, 7.52 Cu | 7.44, 7.70 Cu | dac_trim |
-| trim_step | 0.161 Cu | 0.156 Cu | 0.168 Cu | dac_trim |
+| dac_trimmed_error, code found at typical and held (typical, slow_cold, fast_hot) | 0.25 LSB | 0.006, 0.056, 0.090 LSB | 0.131, 0.187, 0.058 LSB | CI run of d0937b2 (schematic), CI run above (extracted) |
+| dac_trimmed_error_mismatch, 10 draws at typical | 0.25 LSB | 0.003 to 0.049 LSB | 0.024 to 0.132 LSB | same |
+| dac_untrimmed_error at mid code 64 (printed) | | -0.006, 0.056, -0.090 LSB | -0.030, 0.032, -0.108 LSB | same |
+| held-code drift at slow_cold, fast_hot (printed) | | +0.062, -0.083 LSB | +0.057, -0.073 LSB | same |
+| Cp3, non-MIM capacitance on the LSB node (typical, slow_cold, fast_hot) | 1 Cu (architecture budget) | 0.7 Cu estimated | 14.2, 14.5, 14.1 fF (0.60, 0.52, 0.70 Cu) | CI run above |
+| unit_capacitor at typical | 20 fF at least | 22.45 fF | 23.79 fF | same as dac_trimmed_error |
+| trim_step, worst corner | 0.2 Cu | 0.124 Cu | 0.168 Cu (fast_hot) | same |
+| comparator_decision, 1 mV (typical, slow_cold, fast_hot) | 12 ns at slow_cold | 2.36, 4.91, 1.52 ns | 5.41, 9.79, 3.82 ns | `signoff sim signoff/soatrim.toml comp_delay --schematic` on b50d9ef (comparator schematic without wire loads), CI run above |
+| comp_wrong_decisions (typical, slow_cold, fast_hot) | 0 | 0, 0, 0 | 0, 0, 0 | same |
+| comp_noise, from .noise (typical, fast_hot) | printed | 82.6, 120.7 uV | 59.2, 79.4 uV | same |
+| analog_current at typical | 30 uA | 10.04 uA | 23.40 uA (VDDA 20.47, VREF 2.93; VDDD 1.95 reported) | `signoff sim signoff/soatrim.toml adc_power --corner typical` on cc06344 (schematic comparator before its fix), CI run above |
 
-Cp3 is the LSB node at full trim code, found from the simulated weights, less its 133 MIM units, so it holds everything on the node that is not a MIM unit, the reset switch's junction included. Under mismatch it also carries the bridge's mismatch 64 times over, and the ten draws read 0.41 to 0.77 Cu. Each unit also couples about 1.3 to 1.5 fF from its top-plate metal to its own bottom plate, which acts as part of the unit. comp_delay at slow_cold, run on the extracted DAC by `signoff sim signoff/soatrim.toml comp_delay --corner slow_cold`, decided in 4.63 ns (57 CPU seconds). The other benches that hold the whole converter (adc_dc, adc_ripple, adc_power, sample_tau) have not been run on the extracted DAC.
+Cp3 is the LSB node at full trim code, found from the simulated weights, less its 133 MIM units, so it holds everything on the node that is not a MIM unit. Each unit also couples about 1.3 to 1.5 fF from its top-plate metal to its own bottom plate, which acts as part of the unit. The drawn comparator is slower and draws more current than its schematic, because its 441 fF of wiring is charged on every clock cycle, but both stay inside the specification's limits.
 
-The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and every extracted-layout figure are not built yet and stand in `signoff/pending` with the layouts and the two faults that wait for them. The mismatch draws of adc_ripple exceed the 0.5 LSB stretch goal in one draw (0.625 LSB). comp_delay at fast_hot is not a row of the specification and was not run there. The comparator's offset at fast_hot, made by its kickback through the plate drivers, is now held to +0.52 mV by a delayed preamp reset (doc/failures.rst), and comp_delay decides all four strobes at every corner on the schematic (4.91 ns at slow_cold, 2.36 ns at typical, 1.52 ns at fast_hot, `signoff sim signoff/soatrim.toml comp_delay --schematic`). Its drawn layout does not yet decide 1 mV correctly.
+## Crossed corners
 
-The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and every extracted-layout figure but the comparator's are not built yet and stand in `signoff/pending` with the DAC layout and the two faults that wait for them. The mismatch draws of adc_ripple exceed the 0.5 LSB stretch goal in one draw (0.625 LSB). comp_delay at fast_hot is not a row of the specification and was not run there. The comparator's offset at fast_hot, made by its kickback through the plate drivers, is now held to +0.52 mV by a delayed preamp reset (doc/failures.rst), and comp_delay decides all four strobes at every corner on the schematic (4.91 ns at slow_cold, 2.36 ns at typical, 1.52 ns at fast_hot, `signoff sim signoff/soatrim.toml comp_delay --schematic`). The figures of the table come from the schematic, and the converter benches now simulate the extracted comparator instead (next table).
+`make crossed` runs the shortest bench of each block at six corners that cross the locked ones, from `signoff/crossed/soatrim_crossed.toml`: ff at 1.62 V and 125 C, ss at 1.98 V and -40 C, the passives high with ff and low with ss, and both passive corners with tt. It is not part of CI. The figures below are from `signoff sim` runs of that configuration on commit 8ac8cf5 (dac_trim on d9dec48, whose DAC, drivers and trim procedure are the same), with the DAC and comparator extracted.
 
-The extracted comparator gives the following figures, from `signoff run signoff/sar_comp.toml` (slow_cold row) and from `signoff sim signoff/soatrim.toml BENCH --corner CORNER --samples 0` with its layout in the converter benches (the other rows). The whole configuration has not been run with it.
-
-| Row | Limit | typical | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| comparator_decision_extracted, comparator_decision (1 mV, worse polarity) | 12 ns at slow_cold | 5.40 ns | 9.97 ns | 3.83 ns | comp_delay |
-| comp_wrong_decisions | 0 | 0 | 0 | 0 | comp_delay |
-| analog_current (VDDA 20.5 uA, VREF 2.29 uA; VDDD 1.89 uA reported) | 30 uA at typical | 22.8 uA | | | adc_power |
-
-The converter benches now start in the tracking state that reset and every frame leave behind (see Simulation cost for the other changes since that run). adc_dc and adc_ripple were rerun on the schematic at each corner on its own with `signoff sim signoff/soatrim.toml BENCH --corner CORNER` (adc_ripple's mismatch draws were not run), and adc_power at typical, with these results:
-
-| Figure | Limit | typical | slow_cold | fast_hot |
+| Corner | sample_tau max, spread | comp_delay decision, wrong decisions | dac_trim trimmed error, held-code drift | trim step |
 |---|---|---|---|---|
-| range residual, boundary residual | 1 LSB typical, 1.5 LSB | 0.00, 0.00 LSB | 0.00, 0.00 LSB | 0.00, 0.00 LSB |
-| code at 0 V and 1.2 V | inside 0 to 1023 | 32, 991 | 32, 990 | 32, 995 |
-| trim code found at typical | | 64 | 64 | 64 |
-| boundary step at the run's corner, code held (held_boundary_error_lsb, printed) | | +0.001 LSB | +0.136 LSB | -0.585 LSB |
-| vcm_error (project row) | 5 mV | 0.80 mV | 0.72 mV | 1.20 mV |
-| VCM after an input step above 2 LSB (vcm_error_stepped_mv, printed) | | 20.4 mV | 22.1 mV | 18.9 mV |
-| worst decision overlap within one deck (decision_overlap_mv) | | -0.10 mV | -0.05 mV | +2.72 mV |
-| ripple_shift, ripple_sweep | 1 LSB, printed | 0.25 LSB, 0.60 mV | 0.25 LSB, 1.07 mV | 0.375 LSB, 0.31 mV |
-| analog_current (VDDA 6.90 uA, VREF 3.14 uA; VDDD 1.57 uA) | 30 uA | 10.04 uA | | |
+| ff, 1.62 V, 125 C, passives low | 0.126, 0.039 ns | 5.50 ns, 0 | 0.058, -0.073 LSB | 0.168 Cu |
+| ss, 1.98 V, -40 C, passives high | 0.166, 0.079 ns | 5.22 ns, 0 | 0.188, +0.057 LSB | 0.156 Cu |
+| ff, 1.98 V, 125 C, passives high | 0.122, 0.033 ns | 4.01 ns, 0 | 0.191, +0.060 LSB | 0.157 Cu |
+| ss, 1.62 V, -40 C, passives low | 0.312, 0.228 ns | 9.17 ns, 0 | 0.054, -0.077 LSB | 0.167 Cu |
+| tt, 1.8 V, 27 C, passives high | 0.145, 0.057 ns | 5.56 ns, 0 | 0.191, +0.060 LSB | 0.156 Cu |
+| tt, 1.8 V, 27 C, passives low | 0.134, 0.048 ns | 5.24 ns, 0 | 0.058, -0.073 LSB | 0.168 Cu |
 
-The final bench, rerun at typical, printed every figure of the typical column. At fast_hot the bench still pooled all its decks for decision_overlap_mv (3.19 mV), and the figure in the table was taken deck by deck from the same run's tables, as the bench now does. The fast_hot range residual of 1 LSB (0.449 V converting to 394 where the fit put 393) is gone: the same input now converts to 393, at reltol=1e-4 as well, so the old start state produced it. The comparator at fast_hot still carries its previous decisions. Within every deck but one the kept and cleared decisions are separated by a single threshold, but that threshold moves from deck to deck (about 0.35 mV in fit_low, 1.9 mV in held and 3.7 mV in fit_high), and in test_range, whose codes jump across the range, kept and cleared decisions overlap by 2.7 mV. The same test_range deck at reltol=1e-4 gives the same 80 bits and the comparator input at every decision within 15 uV, so this is the circuit and not the simulator. The same history dependence is the likely cause of the -0.585 LSB boundary step at fast_hot, where dac_trim, which builds its codes from DAC weights alone, sees only -0.083 LSB of held-code drift. VCM sits 0.7 to 1.2 mV above VREF/2 at the steady sampling instants because for the first 1.3 ns the controller's outputs are 0 in d_cosim and put every P bottom plate at VREF until RST_N acts, and that charge leaves through the divider over about 5 us.
-
-The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and every extracted-layout figure are not built yet and stand in `signoff/pending` with the layouts and the two faults that wait for them. The mismatch draws of adc_ripple exceed the 0.5 LSB stretch goal in one draw (0.625 LSB). comp_delay at fast_hot is not a row of the specification and was not run there. An earlier comp_delay run at fast_hot, made at ngspice's default tolerance, decided +1 mV the wrong way, which was put down to the comparator's kickback through the arrays; it has not been rerun, so the comparator at fast_hot remains open work.
+Every row holds at every crossed corner. unit_capacitor, a row at typical only, reads 20.2 fF with the low passives. The trimmed error is largest with the high passives, where the code held from typical meets the largest Cu.
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command that must be installed on the machine (`signoff help`). It runs every bench of `signoff/soatrim.toml` at the typical, slow_cold and fast_hot corners and in short fixed-seed mismatch runs, and holds each figure to the locked rows of `signoff/soatrim.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then every row, cell, layout and fault that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints.
+The project is judged by `signoff`, a sign-off command that must be installed on the machine (`signoff help`). It runs every bench of `signoff/soatrim.toml` at the typical, slow_cold and fast_hot corners and in short fixed-seed mismatch runs, and holds each figure to the locked rows of `signoff/soatrim.limits.toml`. `signoff/sar_dac.toml` and `signoff/sar_comp.toml` check the drawn blocks. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then every row, cell, layout and fault that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -124,7 +119,7 @@ and the tests pass with
 
     python3 -m pip install -r requirements.txt && make test
 
-`bash .ci/run` installs what it needs, builds everything, runs the tests and `signoff run` on every configuration, and prints the pending list.
+`bash .ci/run` installs what it needs, builds everything, runs the tests and `signoff run` on every configuration, prints the pending list and ends with its CPU time.
 
 ## Simulation cost
 
@@ -147,28 +142,19 @@ A deck of 16 inputs 1/16 LSB apart across the mid-scale transition, at reltol=3e
 
 adc_ripple's delay sweep runs as one deck (`soatrim/sweep.py`) that drives the blocks from sources through the same kit cells in place of the controller and simulates its 29 cases of 0.31 us one after another at reltol=1e-4. On the schematic at typical it took 107 s of CPU (run outside signoff at 07:49 UTC) against 212 s for the 29 converter decks of the adc_ripple run at 06:43 UTC, and it gave the same four worst delays, 16, 2, 25 and 3 ns, with 0.62, 0.44, 0.31 and 0.19 mV against 0.60, 0.45, 0.30 and 0.20 mV. The fifth, 12 ns, follows closely at 0.18 mV (0.17 mV in the converter decks). In the whole bench, run with `signoff sim` at typical at 07:50 UTC, the sweep took 102 s and the bench 703 s of ngspice CPU against 804 s before, with the same figures apart from sweep_worst_mv (0.6207 mV against 0.6001 mV).
 
-### CPU plan
+### Whole CI run
 
-These figures were measured with `signoff sim` at one corner at a time between 05:46 and 07:30 UTC (adc_ripple at slow_cold and fast_hot while the machine carried about ten such runs), when the fit_low deck took 105 to 111 s, so they are about 1.5 times what the same decks took on the quieter machine at 05:38. Runs in CI are the corners and mismatch draws that the rows ask for, plus the fault that reruns trim_step at every corner.
+The clean-clone `bash .ci/run` of commit 8ac8cf5 (empty HOME, CI=true, 8 cores, nothing else running apart from seven single-bench runs at the crossed corners, about 8 CPU minutes) took 51 min 48 s of wall time and 4.2 CPU-hours of CPU time (user 248 min 58 s, system 3 min 4 s). That is over the 3 CPU-hours and 30 minutes that CI aims at. Inside it, every converter deck cost 21 to 23 CPU seconds a simulated microsecond, against 8.4 s on the schematic at a load average of 3 to 4, because the DAC and comparator now come from their extractions (70 MOSFETs in the DAC against 41, and 441 fF of comparator wiring) and because every core was busy.
 
-| Bench | Runs in CI | Simulated per run | CPU per run | CPU in all |
+| Bench | Runs in CI | Simulated per run | CPU per run in CI | CPU in all |
 |---|---|---|---|---|
-| adc_dc | 3 corners | 82.0 us: trim search at typical (2 decks of 16 conversions), held code (16), fit (2 of 8), test (2 of 8) | 970 and 1061 s typical, 1071 s slow_cold, 966 s fast_hot | about 3050 s |
-| adc_ripple | 3 corners, 4 draws at typical | 54.9 us: 29 sweep decks of 0.46 us, 5 decks of 8 conversions | 849 and 804 s typical (sweep 212 to 215 s), 913 s slow_cold, 800 s fast_hot | about 5800 s |
-| adc_power | typical | 5.2 us | 70 s | 70 s |
-| dac_trim | 3 corners, 10 draws, 3 for the trim_bits_reversed fault | DAC and drivers only | 54 s typical | about 1000 s, from typical |
-| sample_tau | 3 corners | sampling gates only | 21 s typical | about 60 s |
-| comp_delay | slow_cold | comparator with arrays and drivers | 52 s | 52 s |
-| comp_noise | 3 corners | .noise of the comparator | 8 s typical | about 25 s |
-| `make test` | once | tests, some with simulations | 292 s | 292 s |
+| adc_dc | 3 corners | 70.0 us: trim search at typical (2 decks of 12 conversions), held code (12), fit (2 of 8), test (2 of 8) | 1441 to 1519 s | about 4450 s |
+| adc_ripple | 3 corners, 4 draws at typical | 50.4 us: one sweep deck of 29 cases (9.0 us), 5 decks of 8 conversions | 1115 to 1282 s | about 8400 s |
+| dac_trim | 3 corners, 10 draws, 3 for the trim_bits_reversed fault, 3 in signoff/sar_dac.toml | DAC and drivers only | about 90 s | about 1700 s |
+| others | adc_power, comp_delay, comp_noise and sample_tau at 3 corners, logic benches, the faults | | | about 600 s |
+| `make all`, `make test`, DRC, LVS and extraction | once | | | about 450 s |
 
-At these figures the converter benches come to about 9000 CPU seconds (2.5 CPU-hours) against a target of about 2 CPU-hours, and the other benches and the tests to about 1400 s. At the quieter machine's figures the converter benches would come to about 1.7 CPU-hours. Single runs of adc_dc take 16 to 18 minutes and of adc_ripple 13 to 15 minutes, against about 12. This is not yet inside the plan on a busy machine. Two changes elsewhere count towards it. The production procedure's plan of about 12 inputs for each trim code takes 12 of the 80 conversions out of every adc_dc run, and the trim bank with one internal node for each bit takes about 24 of the 243 MOSFETs out of every converter deck, which should save about 7 % of every converter run. With both, the converter benches come to about 8000 CPU seconds at these figures (2.2 CPU-hours) and adc_dc runs to about 14 minutes. adc_ripple dominates, and its 40 conversions at mid-scale, 32 of them with the ripple's 1 ns edges every 13.5 ns, cost 13 to 19 CPU seconds a microsecond. The delay sweep (28 delays and a clean run) cannot be coarsened without losing its peaks, which are about 1 ns wide: at typical the MSB decision moves by 0.60 mV at 16 ns, 0.45 mV at 2 ns, 0.30 mV at 25 ns and 0.20 mV at 3 ns, and by less than 0.05 mV at 22 of the other 24 delays (0.17 mV at 12 ns and 0.12 mV at 11 ns).
-
-`signoff run signoff/sar_dac.toml -j 1` took 3 min 6 s and 305 CPU seconds on 8 cores: DRC 14, LVS 3 and extraction 3 CPU seconds (each timed alone), dac_trim about 90 CPU seconds a corner, and the layout fault 4 s. The ten-draw dac_trim run at typical took 7 min 22 s and 776 CPU seconds with `-j 1`. The extracted DAC carries 70 MOSFETs (66 trim switches and 4 reset switches), each drawn device its own instance, against 41 in the schematic before the DAC was drawn. By the figure of 0.1 CPU second per MOSFET and simulated microsecond, a microsecond of the whole converter should cost about 3 CPU seconds more, which has not been measured.
-
-## Layout
-
-The comparator is drawn by `layout/sar_comp.tcl` from the kit's device generators in Magic, with the input pair common-centroid, the latch and its loads mirrored inside the pair, the two integration capacitors below the core and the preamp and latch logic below them. `make` writes build/gds/sar_comp.gds and `make sar-comp-png` draws doc/sar_comp_layout.png from it. signoff/sar_comp.toml checks its DRC, LVS and extracted decision time, and signoff/soatrim.toml simulates the comparator from its extraction (4057 um2, 441 fF of wiring). The core and the logic are drawn in separate row pairs, and the pairs of the preamp and latch run on symmetric tracks between supply shields (doc/failures.rst).
+adc_ripple and adc_dc hold about three quarters of the CPU time, and their runs of 20 to 25 minutes set the wall time. The next savings are in the converter decks themselves: the trim search, which every adc_dc corner repeats at typical (24 of its 70 microseconds), the held-code deck at typical, which repeats what the search already measured, and the extracted DAC's 66 separate trim switches, which a bit-wide switch per bit would cut to 14 if the bits stay binary with their junctions.
 
 ## Documents
 
