@@ -6,6 +6,7 @@ module sar_ctrl (
     input  logic       comp,
     output logic       ts,
     output logic       sb,
+    output logic       cen,
     output logic [9:0] up_n,
     output logic [9:0] dn,
     output logic [9:0] dout,
@@ -51,6 +52,7 @@ module sar_ctrl (
             pointer <= '0;
             primed  <= 1'b0;
             ts      <= 1'b1;
+            cen     <= 1'b0;
             up_n    <= TRACK_UP_N;
             dn      <= TRACK_DN;
             dout    <= '0;
@@ -58,6 +60,9 @@ module sar_ctrl (
         end else begin
             step <= next_step;
             eoc  <= 1'b0;
+
+            // comparator clock enable, for the ten rises that decide a bit
+            cen <= (next_step >= 4'd3);
 
             case (next_step)
                 4'd0: begin

@@ -1,4 +1,9 @@
+from . import converter, trim
 from .trim import CODE_OFFSET, LSB, VREF, ideal_code
+
+# code that the production search finds at typical, held at every corner by adc_dc
+# benches/adc_trim.py runs the search and prints how far its code lies from this one
+TYPICAL_TRIM_CODE = 66
 
 
 def volts_at(code):
@@ -50,3 +55,37 @@ def vcm_by_step(runs, largest):
             moved = moved or (index > 0 and abs(inputs[index] - inputs[index - 1]) > largest)
             (stepped if moved else steady).append(error)
     return steady, stepped
+
+
+class Bench:
+    """Runs one converter deck at a time, keeps what every run saw and writes each run's codes as a tester file."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.runs = []
+        self.cpu = 0.0
+        self.simulated = 0.0
+
+    def convert(self, name, inputs, trim_code, header=None, supply=None):
+        run = converter.convert(inputs, trim_code, self.folder, name, header, None, supply)
+        self.cpu += run.cpu
+        self.simulated += run.simulated
+        print(f"* run {name}: {run.simulated * 1e6:.3f} us simulated, {run.cpu:.1f} s CPU")
+        self.runs.append((name, inputs, run))
+        return run
+
+    def code_file(self, name, inputs, trim_code, header=None, supply=None):
+        run = self.convert(name, inputs, trim_code, header, supply)
+        path = self.folder / f"{name}.codes"
+        trim.write_code_file(path, trim.CodeFile(inputs, trim_code, run.codes))
+        return trim.read_code_file(path)
+
+    def print_decisions(self):
+        # the comparator's threshold may differ from run to run, so the decisions are judged run by run
+        overlaps = {name: converter.decision_overlap(run.decisions) for name, _, run in self.runs}
+        print(f"* decision overlap by run: {', '.join(f'{name} {value * 1e3:+.3f}' for name, value in overlaps.items())} mV")
+        print(f"decision_overlap_mv = {max(overlaps.values()) * 1e3:.4f}")
+
+    def print_cost(self):
+        print(f"* {self.simulated * 1e6:.2f} us simulated in {self.cpu:.0f} s CPU, "
+              f"{self.cpu / (self.simulated * 1e6):.2f} s/us")

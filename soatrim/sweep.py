@@ -13,8 +13,9 @@ RIPPLE_LEAD = 100e-9
 EDGE = 0.5e-9
 
 # At the converter's reltol=3e-4 this deck moved the clean case by 23 uV and quiet delays by up to 0.1 mV
-# against 1e-4, enough to reorder the worst delays, so it runs at 1e-4.
-OPTIONS = "klu reltol=1e-4"
+# against 1e-4, enough to reorder the worst delays, so it runs at 1e-4. chgtol=1e-13 moves no delay's
+# disturbance by more than 10 uV and keeps the four worst delays.
+OPTIONS = "klu reltol=1e-4 chgtol=1e-13"
 
 # In the converter deck a line reaches VDD/2 1.66 ns after the CLK source starts to fall: 0.48 ns to CLKB,
 # 10 ps in the bridge, 1 ns in d_cosim and half of the 0.3 ns ramp. The sources start early enough that TS,
@@ -23,12 +24,12 @@ OPTIONS = "klu reltol=1e-4"
 LINE_START_FALL = 1.38e-9
 LINE_START_RISE = 1.355e-9
 
-FRONT_PORTS = ["l_ts", "l_sb"] + [f"l_upn{plate}" for plate in range(9, -1, -1)] + \
+FRONT_PORTS = ["l_ts", "l_sb", "cen"] + [f"l_upn{plate}" for plate in range(9, -1, -1)] + \
     [f"l_dn{plate}" for plate in range(9, -1, -1)]
 
 
 def front_end(text):
-    """spice/sar_adc.spice without the controller: the kit cells' inputs (l_ts, l_sb, l_upn*, l_dn*) become ports."""
+    """spice/sar_adc.spice without the controller: the kit cells' inputs (l_ts, l_sb, cen, l_upn*, l_dn*) become ports."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -61,10 +62,10 @@ def front_end(text):
 
 
 def line_sources():
-    """Tracking pattern until frame 0, TS falling at fall 2, SB at rise 3 and the MSB trial at fall 3."""
+    """Tracking pattern until frame 0, TS falling at fall 2, SB at rise 3, the MSB trial and the strobe enable at fall 3."""
     fall = [FRAME_START + edge * PERIOD + LINE_START_FALL for edge in range(4)]
     rise3 = FRAME_START + 2.5 * PERIOD + LINE_START_RISE
-    levels = {"l_ts": (1, fall[2]), "l_sb": (1, rise3)}
+    levels = {"l_ts": (1, fall[2]), "l_sb": (1, rise3), "cen": (0, fall[3])}
     for plate in range(10):
         up = plate == 5
         trial = plate == 9

@@ -7,21 +7,24 @@ xdrv upn9 upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0 dn9 dn8 dn7 dn6 dn5 dn4 d
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 VREF vcm VDDA VSS sar_drv
 xdac bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 topp topn vcm ts
 + TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSS sar_dac
-xcomp topp topn clkb comp VDDA VSS sar_comp
+xcomp topp topn cclk comp VDDA VSS sar_comp
 
 * clock and comparator boundary
+* cen is launched on the falling edge and settles within 2 ns, well inside the low half period, so the
+* and gate passes whole clock pulses and only the ten that decide a bit
 xclk CLK VSS VSS VDDD VDDD clkb sky130_fd_sc_hd__clkbuf_2
+xcgate clkb cen VSS VSS VDDD VDDD cclk sky130_fd_sc_hd__and2_2
 xcompbuf comp VSS VSS VDDD VDDD compd sky130_fd_sc_hd__buf_1
 aclkin [clkb compd RST_N] [d_clk d_comp d_rst_n] sar_adc_in
 
 * controller
-actrl [d_clk d_rst_n d_comp] [d_ts d_sb d_upn9 d_upn8 d_upn7 d_upn6 d_upn5 d_upn4 d_upn3 d_upn2 d_upn1 d_upn0
+actrl [d_clk d_rst_n d_comp] [d_ts d_sb d_cen d_upn9 d_upn8 d_upn7 d_upn6 d_upn5 d_upn4 d_upn3 d_upn2 d_upn1 d_upn0
 + d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
 + d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_eoc] sar_ctrl_model
-aout [d_ts d_sb d_upn9 d_upn8 d_upn7 d_upn6 d_upn5 d_upn4 d_upn3 d_upn2 d_upn1 d_upn0
+aout [d_ts d_sb d_cen d_upn9 d_upn8 d_upn7 d_upn6 d_upn5 d_upn4 d_upn3 d_upn2 d_upn1 d_upn0
 + d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
 + d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_eoc]
-+ [l_ts l_sb l_upn9 l_upn8 l_upn7 l_upn6 l_upn5 l_upn4 l_upn3 l_upn2 l_upn1 l_upn0
++ [l_ts l_sb cen l_upn9 l_upn8 l_upn7 l_upn6 l_upn5 l_upn4 l_upn3 l_upn2 l_upn1 l_upn0
 + l_dn9 l_dn8 l_dn7 l_dn6 l_dn5 l_dn4 l_dn3 l_dn2 l_dn1 l_dn0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 EOC] sar_adc_out
 
@@ -51,7 +54,9 @@ xbd1 l_dn1 VSS VSS VDDD VDDD dn1 sky130_fd_sc_hd__buf_1
 xbd0 l_dn0 VSS VSS VDDD VDDD dn0 sky130_fd_sc_hd__buf_1
 
 * wire-load estimates
-cw_clkb clkb VSS 20f
+cw_clkb clkb VSS 10f
+cw_cclk cclk VSS 20f
+cw_cen cen VSS 10f
 cw_comp comp VSS 5f
 cw_ts ts VSS 30f
 cw_sb sb VSS 10f

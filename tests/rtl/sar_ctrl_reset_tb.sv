@@ -3,13 +3,14 @@
 module sar_ctrl_reset_tb;
 
     localparam real HALF_PERIOD = 38.4615;
-    localparam int OUTPUT_BITS = 33;
+    localparam int OUTPUT_BITS = 34;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       comp = 1'bx;
     logic       ts;
     logic       sb;
+    logic       cen;
     logic [9:0] up_n;
     logic [9:0] dn;
     logic [9:0] dout;
@@ -36,7 +37,7 @@ module sar_ctrl_reset_tb;
 
     always @(posedge clk or negedge clk) begin
         logic [OUTPUT_BITS-1:0] outputs;
-        outputs = {ts, sb, up_n, dn, dout, eoc};
+        outputs = {ts, sb, cen, up_n, dn, dout, eoc};
         if (checking)
             for (int i = 0; i < OUTPUT_BITS; i++)
                 if (outputs[i] === 1'bx || outputs[i] === 1'bz)

@@ -16,6 +16,7 @@ module sar_ctrl_tb;
     logic       comp = 1'b0;
     logic       ts;
     logic       sb;
+    logic       cen;
     logic [9:0] up_n;
     logic [9:0] dn;
     logic [9:0] dout;
@@ -55,7 +56,7 @@ module sar_ctrl_tb;
 
     // reset holds the tracking state: MSB plates on the sampling gates, plate 5 at VREF, the rest at VSS
     function automatic bit at_reset_values();
-        return ts === 1'b1 && sb === 1'b1 && up_n === 10'b1111011111 && dn === 10'b0000011111 &&
+        return ts === 1'b1 && sb === 1'b1 && cen === 1'b0 && up_n === 10'b1111011111 && dn === 10'b0000011111 &&
                dout === '0 && eoc === 1'b0;
     endfunction
 
@@ -104,18 +105,20 @@ module sar_ctrl_tb;
         vin = input_volts(0);
     end
 
-    // behavioural comparator on an ideal charge-redistribution DAC
+    // behavioural comparator on an ideal charge-redistribution DAC, strobed while cen is high
+    // between strobes the comparator's output latch holds the last decision
     always @(posedge clk) begin
         real top;
-        if (sampled_valid && all_plates_driven()) begin
+        if (cen === 1'b1) begin
+            if (!sampled_valid || !all_plates_driven())
+                fail("comparator strobed while the array is not driven");
             top = 0.0;
             for (int i = 0; i < 10; i++)
                 top += (1 << i) * ((plate_at_vref(i) ? VREF : 0.0) - sampled[i]);
             comp <= (top > 0.0);
             decisions++;
-        end else begin
-            // an undriven array decides nothing, so feed noise
-            comp <= $random(seed) & 1;
+        end else if (cen !== 1'b0) begin
+            fail("cen unknown at a rising edge");
         end
     end
 
