@@ -20,10 +20,17 @@ rref vref_src vref 10
 vin vin_src 0 pwl(0 {vinpos} {4*tc} {vinpos} {4*tc+1n} {vinneg})
 rin vin_src vin 50
 
-* clock through the kit clock buffer of the top level, rising at (k-0.5)*tc
+* clock through the kit clock buffer and strobe gate of the top level, rising at (k-0.5)*tc
+* cen passes strobes A and B of each test only, so strobe A follows three idle periods as the MSB
+* decision of a frame does. It changes 2 ns after a falling edge, as the controller's does, so the
+* gate passes whole clock pulses only.
 vclk clk_src 0 pulse(0 {vdd} {0.5*tc-0.25n} 0.5n 0.5n {0.5*tc-0.5n} {tc})
 rclk clk_src clk_in 50
-xclkbuf clk_in 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_2
+xclkbuf clk_in 0 0 vddd vddd clkb sky130_fd_sc_hd__clkbuf_2
+vcen cen_src 0 pwl(0 0 {3*tc+2n} 0 {3*tc+2.5n} {vdd} {5*tc+2n} {vdd} {5*tc+2.5n} 0 {8*tc+2n} 0 {8*tc+2.5n} {vdd})
+rcen cen_src cen 50
+xcgate clkb cen 0 0 vddd vddd clkg sky130_fd_sc_hd__and2_1
+xcbuf clkg 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_2
 
 * controller outputs, edges at the falling clock
 * test 1 (0 to 5 tc): sample, trial 448 for strobe A at 3.5 tc, trial 512 for strobe B at 4.5 tc
@@ -71,6 +78,9 @@ xcomp topp topn clk out vdda 0 sar_comp
 xload out 0 0 vddd vddd dout sky130_fd_sc_hd__buf_2
 
 * wire-load estimates, as in the top level
+cw_clkb clkb 0 10f
+cw_cen cen 0 10f
+cw_clkg clkg 0 2f
 cw_clk clk 0 20f
 cw_out out 0 5f
 cw_ts ts 0 30f

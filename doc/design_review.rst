@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand arithmetic on the kit's model files. Each finding below was fixed in the plan before the first circuit was drawn. A second reading of the plan added case S1, and a review of the first circuit's sign-off added cases C1 to C7. The last column names the bench, test or pending row that covers each case. A figure given here names the run that made it and whether it comes from the model, the schematic or an extracted layout.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand arithmetic on the kit's model files. Each finding below was fixed in the plan before the first circuit was drawn. A second reading of the plan added case S1, a review of the first circuit's sign-off added cases C1 to C7, and a review of the comparator's strobe gating added cases G1 to G5. The last column names the bench, test or pending row that covers each case. A figure given here names the run that made it and whether it comes from the model, the schematic or an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The first circuit's clean-clone sign-off took 7.4 CPU-hours and 64 minutes on 8 cores, with up to four ngspice runs inside each command bench, so a 2-core machine could not finish inside CI's 120 minutes.
      - blocks CI
      - Every bench runs one ngspice at a time. The converter decks run at reltol=3e-4 (decisions shown to follow the comparator input to well under 0.2 mV), start in the tracking state and stop just after their last EOC. The trim search takes twelve inputs a code instead of sixteen.
-     - The CPU time of the final clean-clone ``bash .ci/run``, recorded in the README.
+     - The CPU time of the final clean-clone ``bash .ci/run``, recorded in the README. A second pass gated the comparator's strobe (cases G1 to G5), moved the converter decks to chgtol=1e-13 with the decisions shown to follow the residue at every corner, and runs the typical trim search once (adc_trim, project row ``trim_code_held``).
    * - C2
      - The converter benches started with the bottom plates at VREF, and the first reset dumped their charge into the VCM decoupling, so every run converted with VCM 60 to 140 mV low and drifting back over about 5 us.
      - degrades every converter figure
@@ -102,3 +102,43 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - degrades every block row
      - The shortest bench of each block (sample_tau, comp_delay, dac_trim) is run at six crossed corners by ``make crossed``, outside CI.
      - ``make crossed`` (results in the README).
+
+Comparator strobe gating
+------------------------
+
+The plan strobed the comparator at all thirteen rising edges of a frame, three of them while the plates track or float before the MSB trial. Those strobes decide nothing, cost comparator charge and, at the third, kick the floating top plates. The plan was changed so that the controller's ``cen``, a falling-edge register like the plate lines, opens a kit and2 cell on the comparator's clock for rises 4 to 13 only, and the comparator rests in reset otherwise. A kit clock buffer after the gate still drives the comparator. One reviewer who had no part in the change read it against the specification, the plan and the kit's cells, with short simulations on copies of the blocks (schematic and extracted comparator, schematic top level), and found the five cases below. Their figures come from those runs. The plan's wording changes with it: the comparator is strobed by the gated clock and evaluates while it is high, the controller has the output ``cen``, the comparator decides at rises 4 to 13 only, and its current budget is for ten strobes a frame.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Both controller testbenches connect the controller by name with ``.*``, so a new output port stops Icarus, and a check that cannot run fails.
+     - blocks logic_bench_failures and logic_reset_unknown
+     - ``cen`` is declared in both testbenches and is part of the reset test's unknown vector. The logic bench's behavioural comparator strobes only while ``cen`` is high, fails any strobe while the array is not driven and still counts ten decisions a frame. Changing the enable to start one step early or late fails the bench (11 or 9 decisions).
+     - logic_bench and logic_reset.
+   * - G2
+     - If the ripple sweep's front end kept the gate but did not drive ``cen``, the line would float, and the sweep would strobe at rises 1 to 3 where the converter decks do not. In a schematic sweep of five delays at typical the clean MSB input moved from -0.281 to -0.423 mV.
+     - degrades ripple_shift
+     - ``cen`` is a port of the sweep's front end, low until fall 3 and high after, and the front end refuses any controller line of the top level that it does not drive. A log check for a singular matrix was not added, because the port check stops the floating line at its source.
+     - adc_ripple at every corner and draw, and ``test_sweep_front_end_refuses_an_undriven_controller_line``.
+   * - G3
+     - comp_delay strobed at every edge, so no bench covered the frame's first decision after three idle periods in reset. Extracted comparator, reviewer's bench: the threshold after idle periods differs by 8 uV at typical and 78 uV at slow_cold from that after a strobe one period earlier.
+     - cosmetic
+     - comp_delay clocks the comparator through the same clock buffer and and2 cell, with ``cen`` passing strobes A and B of each test only, so each strobe A follows three idle periods and each strobe B an opposite decision.
+     - comp_delay at every corner (``comparator_decision``, ``comp_wrong_decisions``).
+   * - G4
+     - The and2 cannot glitch in normal operation, but a reset while CLK is high clears ``cen`` at once and cuts that strobe short. The cell's delay is 0.26 to 0.56 ns over the corners, not 0.1 to 0.2 ns.
+     - cosmetic
+     - No circuit change, because reset forces the tracking state and the next decision rewrites the comparator's output latch. The top level's comment states the case.
+     - logic_reset (reset while CLK is high).
+   * - G5
+     - The current budget still counted thirteen strobes. The extracted comparator alone drew 21.4 uA from VDDA with thirteen strobes and 16.3 uA with ten at typical, while the and2 and the ``cen`` line add to VDDD.
+     - cosmetic
+     - Budget restated for ten strobes. The top level carries wire-load estimates for the gated clock (20 fF) and ``cen`` (10 fF).
+     - adc_power (``analog_current``).

@@ -123,3 +123,13 @@ Sampling spread at slow_cold with the drawn DAC
 -----------------------------------------------
 
 The first sign-off with the drawn DAC failed the project row sample_tau_spread at slow_cold (0.59 ns against 0.5 ns). The 1 Cu plate tracked 0.8 V with a 0.68 ns time constant, because its bottom-plate bus in the drawn array carries about as much wiring as the unit itself, and its gate had been sized at half the 2 Cu gate for the unit alone. That gate is now the 2 Cu gate, and the spread at slow_cold is 0.25 ns (0.23 ns at ss with low passives).
+
+Held trim code one off after the strobe gating
+----------------------------------------------
+
+The first adc_trim run after the comparator's strobe was gated, still at reltol=3e-4 alone, found code 67, so the project row ``trim_code_held`` failed against the code 66 that adc_dc holds, which came from the search before the gating. The typical search lands close to the line between 66 and 67 (boundary error +1.01 LSB at code 48 and -0.77 LSB at code 80, against +1.20 and -0.77 LSB in that run), so the removed strobe before the MSB trial was enough to move it by one code. With chgtol=1e-13 added the search found 66 again, with the same boundary errors as before the gating. The row stays, so a design change that moves the typical code fails until the held code follows it.
+
+Strobe gate without a clock buffer
+----------------------------------
+
+With the and2 cell driving the comparator's clock directly, comp_delay's own tests failed: the strongarm stand-in that plays a good comparator decided strobe B of the second test the wrong way, with its preamp outputs 3.4 mV apart, and the inverted stand-in showed two wrong strobes instead of four. The same stand-in decided every strobe correctly when the and2 was followed by the clock buffer that had driven the comparator before, and failed with the and2 alone even with the gate held open, so the cause was the and2's weaker clock edge and not the gating. The drawn comparator decided every strobe correctly either way. The and2 is now followed by the kit clock buffer, in the top level and in comp_delay. A first version of the gated comp_delay also switched its enable at the falling clock edge itself, so the gate passed a runt pulse at 3 and 8 periods. Its enable now changes 2 ns after the edge, as the controller's does.

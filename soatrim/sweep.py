@@ -54,10 +54,19 @@ def front_end(text):
             body.append(line)
     if not found or ".ends sar_front" not in body:
         raise spice.SimulationError("spice/sar_adc.spice holds no subcircuit sar_adc")
-    nets = {word for line in body[1:] for word in line.split()[1:]}
+    nets = {word for line in body[1:] if not line.startswith("*") for word in line.split()[1:]}
     missing = [port for port in FRONT_PORTS if port not in nets]
     if missing:
         raise spice.SimulationError(f"spice/sar_adc.spice does not use {', '.join(missing)}")
+
+    # a controller line that the sweep does not drive would float
+    driven = {net for line in lines if line.lower().startswith("a") and line.split()[-1] == "sar_adc_out"
+              for net in re.findall(r"\[([^\]]*)\]", line)[-1].split()}
+    if not driven:
+        raise spice.SimulationError("spice/sar_adc.spice holds no sar_adc_out bridge")
+    floating = sorted(net for net in driven & nets if net not in FRONT_PORTS)
+    if floating:
+        raise spice.SimulationError(f"the sweep does not drive the controller lines {', '.join(floating)}")
     return "\n".join(body)
 
 

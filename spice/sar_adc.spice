@@ -11,9 +11,14 @@ xcomp topp topn cclk comp VDDA VSS sar_comp
 
 * clock and comparator boundary
 * cen is launched on the falling edge and settles within 2 ns, well inside the low half period, so the
-* and gate passes whole clock pulses and only the ten that decide a bit
+* and gate passes whole clock pulses and only the ten that decide a bit. The comparator keeps a clock
+* buffer after the gate, because a latch clocked straight from the and2 output (the strongarm stand-in
+* of comp_delay's tests) lost decisions. A reset while CLK is high clears cen at once and cuts that
+* strobe short, which is harmless because reset forces the tracking state and the next decision
+* rewrites the comparator's output latch.
 xclk CLK VSS VSS VDDD VDDD clkb sky130_fd_sc_hd__clkbuf_2
-xcgate clkb cen VSS VSS VDDD VDDD cclk sky130_fd_sc_hd__and2_2
+xcgate clkb cen VSS VSS VDDD VDDD clkg sky130_fd_sc_hd__and2_1
+xcbuf clkg VSS VSS VDDD VDDD cclk sky130_fd_sc_hd__clkbuf_2
 xcompbuf comp VSS VSS VDDD VDDD compd sky130_fd_sc_hd__buf_1
 aclkin [clkb compd RST_N] [d_clk d_comp d_rst_n] sar_adc_in
 
@@ -55,6 +60,7 @@ xbd0 l_dn0 VSS VSS VDDD VDDD dn0 sky130_fd_sc_hd__buf_1
 
 * wire-load estimates
 cw_clkb clkb VSS 10f
+cw_clkg clkg VSS 2f
 cw_cclk cclk VSS 20f
 cw_cen cen VSS 10f
 cw_comp comp VSS 5f

@@ -269,6 +269,16 @@ def test_sweep_front_end_drops_the_controller():
         sweep.front_end(text.replace("xbts l_ts", "xbts l_tsx"))
 
 
+def test_sweep_front_end_refuses_an_undriven_controller_line():
+    text = (spice.ROOT / "spice/sar_adc.spice").read_text()
+    extra = text.replace("+ [l_ts l_sb cen ", "+ [l_ts l_sb cen l_spare ").replace(
+        "xbts l_ts VSS", "xbspare l_spare VSS VSS VDDD VDDD spare sky130_fd_sc_hd__buf_1\nxbts l_ts VSS")
+    with pytest.raises(spice.SimulationError, match="l_spare"):
+        sweep.front_end(extra)
+    with pytest.raises(spice.SimulationError, match="no sar_adc_out"):
+        sweep.front_end(text.replace("] sar_adc_out", "] sar_adc_outx"))
+
+
 def test_sweep_lines_start_in_tracking_and_apply_the_msb_trial():
     sources = dict(line.split(" ", 1) for line in sweep.line_sources().splitlines() if line.startswith("v"))
     assert sources["vl_upn5"].startswith("l_upn5_src 0 pwl(0 0 ")

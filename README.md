@@ -12,7 +12,7 @@ soatrim is a 10-bit, 1 MS/s successive-approximation ADC hard macro for rail tel
               ^ UP_N, DN       +----------- kit cells on VDDD <------------ TS, SB, UP_N, DN
 ```
 
-Every analog block is one hand-written SPICE subcircuit in `spice/`, and `spice/sar_adc.spice` connects them with the controller (`rtl/sar_ctrl.sv`), which the benches simulate in ngspice through d_cosim with Icarus. Each controller output reaches its block through a kit cell on VDDD, and the comparator drives a kit cell.
+Every analog block is one hand-written SPICE subcircuit in `spice/`, and `spice/sar_adc.spice` connects them with the controller (`rtl/sar_ctrl.sv`), which the benches simulate in ngspice through d_cosim with Icarus. Each controller output reaches its block through a kit cell on VDDD, and the comparator drives a kit cell. The comparator's clock passes a kit and2 cell, which the controller's `cen` opens only for the ten rising edges that decide a bit, and then a kit clock buffer (rises 4 to 13 of the frame), so the comparator rests in reset while the plates track and while they float before the MSB trial.
 
 ## Pins
 
@@ -111,9 +111,9 @@ The project is judged by `signoff`, a sign-off command that must be installed on
 
 ## Getting started
 
-On a fresh machine of the project's kind, from the repository root, the main job (a transistor-level conversion of DC inputs at typical, with the Cd2 trim found by the production procedure and applied) is run by
+On a fresh machine of the project's kind, from the repository root, the main job (the production trim search at typical, then transistor-level conversions of DC inputs with its code applied) is run by
 
-    python3 -m pip install -r requirements.txt && make && signoff sim signoff/soatrim.toml adc_dc --corner typical
+    python3 -m pip install -r requirements.txt && make && signoff sim signoff/soatrim.toml adc_trim adc_dc --corner typical
 
 and the tests pass with
 
@@ -123,24 +123,45 @@ and the tests pass with
 
 ## Simulation cost
 
-The converter decks (`soatrim/converter.py` for adc_dc and adc_ripple, and `benches/adc_power.sp`) simulate every block on transistors and the controller through d_cosim, on one thread. Every bench runs one ngspice at a time, so signoff's count of one core for each run of a bench holds. Each deck starts in the tracking state, and the controller leaves reset at the third clock fall (193 ns) instead of 231 ns, and each run stops 92 ns after its last EOC instead of 154 ns.
+The converter decks (`soatrim/converter.py` for adc_trim, adc_dc and adc_ripple, and `benches/adc_power.sp`) simulate every block on transistors and the controller through d_cosim, on one thread. Every bench runs one ngspice at a time, so signoff's count of one core for each run of a bench holds. Each deck starts in the tracking state, the controller leaves reset at the third clock fall (193 ns), and each run stops 92 ns after its last EOC.
 
-The CPU seconds (user plus system) of one deck vary with the state of this shared machine. The fit_low deck at reltol=3e-4 took 70.0 s at 05:38 UTC and 104.9 to 111.3 s between 06:00 and 06:45, with the same 28432 time points and 126470 Newton iterations each time and a load average of 3 to 4.5 on 8 cores throughout. Tolerances were therefore compared side by side, with time points and iterations beside the CPU seconds, which do not vary. Every figure below is from the schematic at typical, on adc_dc's fit_low deck (eight conversions near 0.06 V at trim code 64), run through `soatrim/converter.py` outside signoff.
+Three changes halved the converter's cost against commit 4d369db:
 
-| Deck and options | Simulated | CPU | CPU per us | Time points | Load average | Decisions |
-|---|---|---|---|---|---|---|
-| landed commit, reltol=1e-4 | 8.385 us | 106.4 s | 12.7 s | 38233 | 3.1 to 3.8 | |
-| tracking start, reltol=1e-4 | 8.286 us | 100.0 s | 12.1 s | 37740 | 3.2 to 3.8 | reference |
-| tracking start, reltol=3e-4 | 8.286 us | 70.0 s | 8.4 s | 28432 | 3.2 to 4.1 | same bits, inputs within 3 uV of reltol=1e-4 |
-| tracking start, reltol=1e-3 (default) | 8.286 us | 58.8 s | 7.1 s | 21055 | 3.1 to 4.7 | codes 81 82 82 77 77 78 78 78 for inputs within one LSB |
-| tracking start, reltol=5e-4 | 8.286 us | 111.1 s | 13.4 s | 25211 | 2.4 to 4.4 | 6951 of 32162 time points rejected |
-| reltol=3e-4 with bypass=1, against the same without | 8.286 us | 79.0 s, 108.0 s | 9.5 s, 13.0 s | 28396, 28432 | 3.2 to 4.5 | inputs up to 80 uV off; adc_dc's trim search then chose code 58 instead of 64 |
+- The comparator strobes only at the ten rising edges that decide a bit. Its clock passes a kit and2 cell and a clock buffer, and the controller's `cen` opens the gate from the fall before the MSB decision to the fall after the last one, so the three strobes of the tracking and floating periods are gone. Each strobe had cost about 150 time points of a frame's 4100.
+- The converter decks run at `reltol=3e-4 chgtol=1e-13`, which stops the truncation test from chasing the charge of light internal nodes.
+- The production trim search runs once, in its own bench (adc_trim) at typical, and adc_dc holds its code (`TYPICAL_TRIM_CODE` in `soatrim/dc.py`) at every corner instead of repeating the typical search in each run. The project row `trim_code_held` fails if the search finds another code.
 
-The row for reltol=3e-4 is the new setting. A 2 ns maximum step cut the time points to 24856 but cost more CPU (74.6 s against 70.0 s), and trtol=14 and itl4=40 left the time points and iterations unchanged, so the time steps are set by the breakpoints and event handling of the clock, the bridges and the latch, not by the truncation error. bypass=1 saves about a quarter of the device evaluation but moves the comparator input by tens of uV, which was enough to move the trim search by six codes, so it is not used.
+The CPU seconds of one deck vary with the load of this shared machine, so tolerances were compared by Newton iterations and time points, which do not vary, on a 2.6 us deck (two conversions of adc_trim's first plan at typical, DAC and comparator extracted). The top-plate difference was read 1 ns before each of the 20 decisions and set against the same deck at reltol=1e-4.
 
-A deck of 16 inputs 1/16 LSB apart across the mid-scale transition, at reltol=3e-4, placed 16 decisions within 0.5 mV of zero about 60 uV apart, and every one fell on the side of a single threshold near +0.07 mV that its input called for. adc_dc prints decision_overlap_mv, the worst overlap within any of its decks of the comparator inputs of kept and cleared decisions (0.4 mV or less means that every decision further than 0.2 mV from the deck's threshold went the right way). At typical and slow_cold every deck has a gap between them. At fast_hot the test_range deck overlaps by 2.7 mV, and the same deck at reltol=1e-4 gives the same bits with inputs within 15 uV, which puts the overlap on the comparator's memory (see Results).
+| Comparator clock, options | Iterations | Time points | Rejected | Largest change at a decision |
+|---|---|---|---|---|
+| 13 strobes, reltol=3e-4 (commit 4d369db) | 49692 | 14524 | 3744 | |
+| 10 strobes, reltol=1e-4 | 56585 | 17040 | 4248 | reference |
+| 10 strobes, reltol=3e-4 | 43172 | 12791 | 3116 | 2.3 uV |
+| 10 strobes, reltol=3e-4 chgtol=1e-13 (adopted) | 25795 | 7079 | 1290 | 4.1 uV |
+| 10 strobes, reltol=3e-4 chgtol=1e-13, 5 ns maximum step | 22188 | 5515 | 1322 | 9.3 uV |
+| 10 strobes, reltol=3e-4 chgtol=1e-12 | 16466 | 4233 | 308 | MSB decided wrongly at +4.8 mV |
+| 10 strobes, reltol=3e-4 abstol=1e-10 | 41640 | 12808 | 3127 | 27.6 uV |
+| 10 strobes, reltol=3e-4 trtol=14 | 43172 | 12791 | 3116 | 2.3 uV |
 
-adc_ripple's delay sweep runs as one deck (`soatrim/sweep.py`) that drives the blocks from sources through the same kit cells in place of the controller and simulates its 29 cases of 0.31 us one after another at reltol=1e-4. On the schematic at typical it took 107 s of CPU (run outside signoff at 07:49 UTC) against 212 s for the 29 converter decks of the adc_ripple run at 06:43 UTC, and it gave the same four worst delays, 16, 2, 25 and 3 ns, with 0.62, 0.44, 0.31 and 0.19 mV against 0.60, 0.45, 0.30 and 0.20 mV. The fifth, 12 ns, follows closely at 0.18 mV (0.17 mV in the converter decks). In the whole bench, run with `signoff sim` at typical at 07:50 UTC, the sweep took 102 s and the bench 703 s of ngspice CPU against 804 s before, with the same figures apart from sweep_worst_mv (0.6207 mV against 0.6001 mV).
+To show that decisions still follow the residue, a deck of 16 inputs 1/16 LSB apart across the mid-scale transition was run at each corner with and without chgtol=1e-13 (code 66, extracted DAC and comparator). In every run one threshold separated all 160 decisions, kept from cleared, with a gap of 0.05 to 0.09 mV.
+
+| Corner | MSB threshold, reltol=3e-4 | MSB threshold, with chgtol=1e-13 | Codes |
+|---|---|---|---|
+| typical | -0.22 to -0.27 mV | -0.22 to -0.27 mV | the same |
+| slow_cold (two decks, one LSB apart) | -0.42 to -0.47 mV | -0.42 to -0.48 mV | one input of 32 converts to 511 instead of 510 |
+| fast_hot | +0.02 to -0.04 mV | -0.03 to -0.08 mV | one input of 16 converts to 511 instead of 512 |
+
+At fast_hot the MSB threshold moved by one input step (1/16 LSB, about 50 uV at the top plates), and at slow_cold the 510 to 511 transition moved by one step, both well inside the 0.2 mV to which the decisions must follow the residue. The 5 ns maximum step moved the typical threshold by one step too, so it is not used. adc_ripple's sweep (`soatrim/sweep.py`) runs at reltol=1e-4 with chgtol=1e-13. At typical that cut its CPU from 116.7 s to 84.6 s (both outside signoff, side by side), moved no delay's disturbance by more than 10 uV and kept the four worst delays (16, 2, 25 and 11 ns).
+
+adc_dc's fit_low deck at typical (eight conversions near 0.06 V at code 66, DAC and comparator extracted), run alone at 16:29 and 16:31 UTC with a load average of 1.3 to 1.9 on 8 cores:
+
+| Deck | CPU | CPU per simulated us |
+|---|---|---|
+| commit 4d369db: 13 strobes, reltol=3e-4 | 163.1 s | 19.7 s |
+| this design: 10 strobes, reltol=3e-4 chgtol=1e-13 | 86.9 s | 10.5 s |
+
+adc_dc at typical gave the same trim code, held boundary step (-0.1177 LSB), fit and codes with the new settings as on commit 4d369db, and ran 45.4 us in 476 s of CPU instead of 70 us in 1411 s.
 
 ### Whole CI run
 
