@@ -45,8 +45,7 @@ def main():
 
     # VCM at the sampling instants and the decisions of every run
     steady, stepped = dc.vcm_by_step([(inputs, run.vcm_error) for _, inputs, run in bench.runs], SMALL_STEP)
-    for name, inputs, run in bench.runs:
-        print(f"* {name} VCM - VREF/2 at each sampling instant: {' '.join(f'{value * 1e3:+.2f}' for value in run.vcm_error)} mV")
+    bench.print_vcm()
     print(f"vcm_error_mv = {dc.worst(steady) * 1e3:.3f}")
     if stepped:
         print(f"vcm_error_stepped_mv = {dc.worst(stepped) * 1e3:.3f}")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from soatrim import converter, dc, spice, trim
+from soatrim import dc, spice, trim
 
 TRIM_CODES = (48, 80)
 TRANSITION = 512
@@ -26,8 +26,7 @@ def main():
     print(f"held_trim_code = {dc.TYPICAL_TRIM_CODE}")
     print(f"trim_code_offset = {chosen.code - dc.TYPICAL_TRIM_CODE}")
 
-    for name, inputs, run in bench.runs:
-        print(f"* {name} VCM - VREF/2 at each sampling instant: {' '.join(f'{value * 1e3:+.2f}' for value in run.vcm_error)} mV")
+    bench.print_vcm()
     bench.print_decisions()
     bench.print_cost()
 

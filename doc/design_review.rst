@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The first circuit's clean-clone sign-off took 7.4 CPU-hours and 64 minutes on 8 cores, with up to four ngspice runs inside each command bench, so a 2-core machine could not finish inside CI's 120 minutes.
      - blocks CI
      - Every bench runs one ngspice at a time. The converter decks run at reltol=3e-4 (decisions shown to follow the comparator input to well under 0.2 mV), start in the tracking state and stop just after their last EOC. The trim search takes twelve inputs a code instead of sixteen.
-     - The CPU time of the final clean-clone ``bash .ci/run``, recorded in the README. A second pass gated the comparator's strobe (cases G1 to G5), moved the converter decks to chgtol=1e-13 with the decisions shown to follow the residue at every corner, and runs the typical trim search once (adc_trim, project row ``trim_code_held``).
+     - The CPU time of the final clean-clone ``bash .ci/run``, recorded in the README. A second pass gated the comparator's strobe (cases G1 to G5), moved the converter decks to chgtol=3e-14 with the decisions shown to follow the residue at every corner (project rows ``decision_overlap`` and ``trim_decision_overlap``), and runs the typical trim search once (adc_trim, project row ``trim_code_held``).
    * - C2
      - The converter benches started with the bottom plates at VREF, and the first reset dumped their charge into the VCM decoupling, so every run converted with VCM 60 to 140 mV low and drifting back over about 5 us.
      - degrades every converter figure

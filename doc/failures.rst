@@ -127,9 +127,9 @@ The first sign-off with the drawn DAC failed the project row sample_tau_spread a
 Held trim code one off after the strobe gating
 ----------------------------------------------
 
-The first adc_trim run after the comparator's strobe was gated, still at reltol=3e-4 alone, found code 67, so the project row ``trim_code_held`` failed against the code 66 that adc_dc holds, which came from the search before the gating. The typical search lands close to the line between 66 and 67 (boundary error +1.01 LSB at code 48 and -0.77 LSB at code 80, against +1.20 and -0.77 LSB in that run), so the removed strobe before the MSB trial was enough to move it by one code. With chgtol=1e-13 added the search found 66 again, with the same boundary errors as before the gating. The row stays, so a design change that moves the typical code fails until the held code follows it.
+The first adc_trim run after the comparator's strobe was gated found code 67, so the project row ``trim_code_held`` failed against the code 66 that adc_dc held, which came from the search before the gating. The typical search lands close to the line between 66 and 67: the boundary error at search code 48 read +1.01 LSB before the gating and +1.20 LSB after it, with -0.77 LSB at code 80 both times, so the removed strobe before the MSB trial was enough to move the pick by one code. For a while the converter decks ran at chgtol=1e-13, which put the pick back at 66, but that setting also let decisions stray (next entry). At the adopted chgtol=3e-14 the search finds 67 again, and adc_dc holds 67. The row stays, so a design change that moves the typical code fails until the held code follows it.
 
-Strobe gate without a clock buffer
-----------------------------------
+Wrong decisions at slow_cold with chgtol=1e-13
+----------------------------------------------
 
-With the and2 cell driving the comparator's clock directly, comp_delay's own tests failed: the strongarm stand-in that plays a good comparator decided strobe B of the second test the wrong way, with its preamp outputs 3.4 mV apart, and the inverted stand-in showed two wrong strobes instead of four. The same stand-in decided every strobe correctly when the and2 was followed by the clock buffer that had driven the comparator before, and failed with the and2 alone even with the gate held open, so the cause was the and2's weaker clock edge and not the gating. The drawn comparator decided every strobe correctly either way. The and2 is now followed by the kit clock buffer, in the top level and in comp_delay. A first version of the gated comp_delay also switched its enable at the falling clock edge itself, so the gate passed a runt pulse at 3 and 8 periods. Its enable now changes 2 ns after the edge, as the controller's does.
+The first clean-clone CI run with the gated strobe ran the converter decks at reltol=3e-4 and chgtol=1e-13, which had followed reltol=1e-4 within 4 uV at the decisions of a typical deck and had kept one threshold for 16 MSB decisions at each corner. Once the clock buffer followed the gate, adc_dc's held deck at slow_cold printed decision_overlap_mv = 0.745: bit 0 of one frame was cleared with the top plates 1.01 mV on the side that keeps it, and the held boundary step read +0.31 LSB. The same deck gave the codes of reltol=1e-4 exactly, with a gap of 0.08 mV between kept and cleared decisions, at reltol=3e-4 alone and with chgtol at 2e-14, 3e-14 and 5e-14. The loose charge tolerance had let the step control cross the latch's regeneration too coarsely. The decks now run at chgtol=3e-14, and the decision overlap of adc_dc is a project row (0.4 mV at every corner, and the same for adc_trim's decks at typical), so a tolerance that lets decisions stray fails the sign-off instead of only printing.

@@ -23,10 +23,10 @@ TRACKING = [None] * 4 + ["{vref}"] + ["0"] * 5
 # The latch regenerates in a small fraction of a 1 ns step. At the default reltol the step control lets
 # it resolve against residues of up to 2 mV. At 3e-4 every decision follows the residue to well under
 # 0.2 mV (adc_dc prints decision_overlap_mv), at two thirds of the cost of 1e-4.
-# chgtol=1e-13 stops the truncation test from chasing the tiny charges of light internal nodes, which
-# halves the time points and keeps the top plates at every decision within 5 uV of reltol=1e-4. At
-# 1e-12 the latch decided a 5 mV residue the wrong way.
-OPTIONS = "klu reltol=3e-4 chgtol=1e-13"
+# chgtol=3e-14 stops the truncation test from chasing the tiny charges of light internal nodes, which
+# saves about a fifth of the Newton iterations. Keep it well below 1e-13, at which the latch decided
+# residues of up to 1 mV the wrong way at slow_cold (adc_dc's decision_overlap row catches that).
+OPTIONS = "klu reltol=3e-4 chgtol=3e-14"
 
 
 @dataclass

@@ -3,7 +3,7 @@ from .trim import CODE_OFFSET, LSB, VREF, ideal_code
 
 # code that the production search finds at typical, held at every corner by adc_dc
 # benches/adc_trim.py runs the search and prints how far its code lies from this one
-TYPICAL_TRIM_CODE = 66
+TYPICAL_TRIM_CODE = 67
 
 
 def volts_at(code):
@@ -79,6 +79,11 @@ class Bench:
         path = self.folder / f"{name}.codes"
         trim.write_code_file(path, trim.CodeFile(inputs, trim_code, run.codes))
         return trim.read_code_file(path)
+
+    def print_vcm(self):
+        for name, _, run in self.runs:
+            print(f"* {name} VCM - VREF/2 at each sampling instant: "
+                  f"{' '.join(f'{value * 1e3:+.2f}' for value in run.vcm_error)} mV")
 
     def print_decisions(self):
         # the comparator's threshold may differ from run to run, so the decisions are judged run by run

@@ -13,9 +13,8 @@ RIPPLE_LEAD = 100e-9
 EDGE = 0.5e-9
 
 # At the converter's reltol=3e-4 this deck moved the clean case by 23 uV and quiet delays by up to 0.1 mV
-# against 1e-4, enough to reorder the worst delays, so it runs at 1e-4. chgtol=1e-13 moves no delay's
-# disturbance by more than 10 uV and keeps the four worst delays.
-OPTIONS = "klu reltol=1e-4 chgtol=1e-13"
+# against 1e-4, enough to reorder the worst delays, so it runs at 1e-4.
+OPTIONS = "klu reltol=1e-4"
 
 # In the converter deck a line reaches VDD/2 1.66 ns after the CLK source starts to fall: 0.48 ns to CLKB,
 # 10 ps in the bridge, 1 ns in d_cosim and half of the 0.3 ns ramp. The sources start early enough that TS,

@@ -125,43 +125,44 @@ and the tests pass with
 
 The converter decks (`soatrim/converter.py` for adc_trim, adc_dc and adc_ripple, and `benches/adc_power.sp`) simulate every block on transistors and the controller through d_cosim, on one thread. Every bench runs one ngspice at a time, so signoff's count of one core for each run of a bench holds. Each deck starts in the tracking state, the controller leaves reset at the third clock fall (193 ns), and each run stops 92 ns after its last EOC.
 
-Three changes halved the converter's cost against commit 4d369db:
+Three changes cut the converter's cost against commit 4d369db:
 
-- The comparator strobes only at the ten rising edges that decide a bit. Its clock passes a kit and2 cell and a clock buffer, and the controller's `cen` opens the gate from the fall before the MSB decision to the fall after the last one, so the three strobes of the tracking and floating periods are gone. Each strobe had cost about 150 time points of a frame's 4100.
-- The converter decks run at `reltol=3e-4 chgtol=1e-13`, which stops the truncation test from chasing the charge of light internal nodes.
+- The comparator strobes only at the ten rising edges that decide a bit. Its clock passes a kit and2 cell and a clock buffer, and the controller's `cen` opens the gate from the fall before the MSB decision to the fall after the last one, so the three strobes of the tracking and floating periods are gone. Each strobe cost about 150 time points of a frame's 4100.
+- The converter decks run at `reltol=3e-4 chgtol=3e-14`, which stops the truncation test from chasing the charge of light internal nodes.
 - The production trim search runs once, in its own bench (adc_trim) at typical, and adc_dc holds its code (`TYPICAL_TRIM_CODE` in `soatrim/dc.py`) at every corner instead of repeating the typical search in each run. The project row `trim_code_held` fails if the search finds another code.
 
-The CPU seconds of one deck vary with the load of this shared machine, so tolerances were compared by Newton iterations and time points, which do not vary, on a 2.6 us deck (two conversions of adc_trim's first plan at typical, DAC and comparator extracted). The top-plate difference was read 1 ns before each of the 20 decisions and set against the same deck at reltol=1e-4.
+The CPU seconds of one deck vary by up to a fifth with the state of this shared machine, so settings were compared by Newton iterations and time points, which do not vary. The first table is from a 2.6 us deck (two conversions of adc_trim's first plan at typical, DAC and comparator extracted), with the top-plate difference read 1 ns before each of its 20 decisions and set against the same deck at reltol=1e-4.
 
 | Comparator clock, options | Iterations | Time points | Rejected | Largest change at a decision |
 |---|---|---|---|---|
 | 13 strobes, reltol=3e-4 (commit 4d369db) | 49692 | 14524 | 3744 | |
-| 10 strobes, reltol=1e-4 | 56585 | 17040 | 4248 | reference |
-| 10 strobes, reltol=3e-4 | 43172 | 12791 | 3116 | 2.3 uV |
-| 10 strobes, reltol=3e-4 chgtol=1e-13 (adopted) | 25795 | 7079 | 1290 | 4.1 uV |
-| 10 strobes, reltol=3e-4 chgtol=1e-13, 5 ns maximum step | 22188 | 5515 | 1322 | 9.3 uV |
-| 10 strobes, reltol=3e-4 chgtol=1e-12 | 16466 | 4233 | 308 | MSB decided wrongly at +4.8 mV |
-| 10 strobes, reltol=3e-4 abstol=1e-10 | 41640 | 12808 | 3127 | 27.6 uV |
-| 10 strobes, reltol=3e-4 trtol=14 | 43172 | 12791 | 3116 | 2.3 uV |
+| 10 strobes, reltol=1e-4 | 57592 | 17316 | 4337 | reference |
+| 10 strobes, reltol=3e-4 | 43745 | 12907 | 3121 | 2.1 uV |
+| 10 strobes, reltol=3e-4 chgtol=2e-14 | 38624 | 11127 | 2540 | 2.3 uV |
+| 10 strobes, reltol=3e-4 chgtol=3e-14 (adopted) | 35172 | 9972 | 2179 | 4.2 uV |
+| 10 strobes, reltol=3e-4 chgtol=5e-14 | 31189 | 8760 | 1869 | 6.2 uV |
+| 10 strobes, reltol=3e-4 chgtol=1e-13 | 26582 | 7264 | 1413 | 5.0 uV |
 
-To show that decisions still follow the residue, a deck of 16 inputs 1/16 LSB apart across the mid-scale transition was run at each corner with and without chgtol=1e-13 (code 66, extracted DAC and comparator). In every run one threshold separated all 160 decisions, kept from cleared, with a gap of 0.05 to 0.09 mV.
+chgtol=1e-13 passed this deck and the threshold decks below on the comparator clocked straight from the and2, and went into the first clean-clone CI run of the gated design. With the clock buffer after the gate, adc_dc's held deck at slow_cold then decided bits 1 mV the wrong way (see `doc/failures.rst`). That deck, run alone at slow_cold, gave the codes of reltol=1e-4 exactly, with a gap of 0.08 mV between kept and cleared decisions, at reltol=3e-4 and with chgtol at 2e-14, 3e-14 and 5e-14, and two codes off with 1e-13. chgtol=3e-14 keeps a factor of three from that failure, and adc_dc's decision overlap is now a project row at every corner.
 
-| Corner | MSB threshold, reltol=3e-4 | MSB threshold, with chgtol=1e-13 | Codes |
-|---|---|---|---|
-| typical | -0.22 to -0.27 mV | -0.22 to -0.27 mV | the same |
-| slow_cold (two decks, one LSB apart) | -0.42 to -0.47 mV | -0.42 to -0.48 mV | one input of 32 converts to 511 instead of 510 |
-| fast_hot | +0.02 to -0.04 mV | -0.03 to -0.08 mV | one input of 16 converts to 511 instead of 512 |
+To show that decisions follow the residue, a deck of 16 inputs 1/16 LSB apart across the mid-scale transition was run at each corner at reltol=3e-4 and with chgtol=3e-14 (code 66, DAC and comparator extracted, the slow_cold deck moved by half an LSB to reach its threshold). Each pair gave the same codes and the same MSB threshold, and in every run one threshold separated all 160 decisions, kept from cleared, with a gap of 0.05 mV.
 
-At fast_hot the MSB threshold moved by one input step (1/16 LSB, about 50 uV at the top plates), and at slow_cold the 510 to 511 transition moved by one step, both well inside the 0.2 mV to which the decisions must follow the residue. The 5 ns maximum step moved the typical threshold by one step too, so it is not used. adc_ripple's sweep (`soatrim/sweep.py`) runs at reltol=1e-4 with chgtol=1e-13. At typical that cut its CPU from 116.7 s to 84.6 s (both outside signoff, side by side), moved no delay's disturbance by more than 10 uV and kept the four worst delays (16, 2, 25 and 11 ns).
+| Corner | MSB threshold, both settings |
+|---|---|
+| typical | between -0.22 and -0.27 mV |
+| slow_cold | between -0.42 and -0.47 mV |
+| fast_hot | between +0.02 and -0.03 mV |
 
-adc_dc's fit_low deck at typical (eight conversions near 0.06 V at code 66, DAC and comparator extracted), run alone at 16:29 and 16:31 UTC with a load average of 1.3 to 1.9 on 8 cores:
+adc_ripple's sweep (`soatrim/sweep.py`) stays at reltol=1e-4 alone. With chgtol=3e-14 it moved some delays' disturbance by up to 17 uV at typical, although it kept the four worst delays (16, 2, 25 and 11 ns).
 
-| Deck | CPU | CPU per simulated us |
-|---|---|---|
-| commit 4d369db: 13 strobes, reltol=3e-4 | 163.1 s | 19.7 s |
-| this design: 10 strobes, reltol=3e-4 chgtol=1e-13 | 86.9 s | 10.5 s |
+adc_dc's fit_low deck at typical (eight conversions near 0.06 V at code 66, DAC and comparator extracted), run outside signoff on an otherwise idle machine:
 
-adc_dc at typical gave the same trim code, held boundary step (-0.1177 LSB), fit and codes with the new settings as on commit 4d369db, and ran 45.4 us in 476 s of CPU instead of 70 us in 1411 s.
+| Deck | Iterations | Time points | CPU, both decks side by side at 17:50 UTC | CPU, one after the other at 17:43 and 17:46 UTC |
+|---|---|---|---|---|
+| commit 4d369db: 13 strobes, reltol=3e-4 | 156910 | 46101 | 152.3 s (18.4 s per simulated us) | 168.2 s (20.3 s per us) |
+| this design: 10 strobes, reltol=3e-4 chgtol=3e-14 | 120524 | 33714 | 124.6 s (15.0 s per us) | 157.2 s (19.0 s per us) |
+
+The iterations fall by 23 %. The CPU seconds of the two timings disagree by more than their difference, which is the machine and not the decks.
 
 ### Whole CI run
 
