@@ -35,7 +35,7 @@ While RST_N is low, and until the first frame starts, the controller holds the t
 
 ## Results
 
-Every figure in this table was made by `signoff run signoff/soatrim.toml` inside `bash .ci/run` on a clean clone of commit 8ac8cf5, on 8 cores. The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. Residuals are after the production trim (code found at typical and held) and the two-point fit, at inputs placed on fitted code centres, so they read whole codes. The held-code boundary step beside them gives the fraction.
+Every figure in this table was made by `signoff run signoff/soatrim.toml` inside `bash .ci/run` on a clean clone of commit 8d44304, on 8 cores. The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. Residuals are after the production trim (code 67, found by adc_trim at typical and held by adc_dc at every corner) and the two-point fit, at inputs placed on fitted code centres, so they read whole codes. The held-code boundary step beside them gives the fraction.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -43,8 +43,10 @@ Every figure in this table was made by `signoff run signoff/soatrim.toml` inside
 | boundary_residual_typical, boundary_residual | 1 LSB typical, 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | adc_dc |
 | boundary step at the run's corner, code held (printed) | | -0.118 LSB | +0.026 LSB | -0.333 LSB | adc_dc |
 | code at 0 V and 1.2 V (printed) | inside 0 to 1023 | 32, 991 | 32, 990 | 32, 992 | adc_dc |
-| vcm_error (project row) | 5 mV | 0.916 mV | 0.916 mV | 1.25 mV | adc_dc |
+| vcm_error (project row) | 5 mV | 0.898 mV | 0.847 mV | 1.244 mV | adc_dc |
 | VCM after an input step above 2 LSB (printed) | | 21.1 mV | 22.6 mV | 19.6 mV | adc_dc |
+| decision_overlap (project row, negative for a gap) | 0.4 mV | -0.104 mV | -0.078 mV | -0.046 mV | adc_dc |
+| trim_code_held, trim_decision_overlap (project rows) | 0 codes, 0.4 mV | 0, -0.043 mV | | | adc_trim |
 | dac_trimmed_error | 0.25 LSB | 0.131 LSB | 0.187 LSB | 0.0581 LSB | dac_trim |
 | dac_trimmed_error_mismatch (10 draws, code per draw) | 0.25 LSB | 0.024 to 0.132 LSB | | | dac_trim |
 | dac_untrimmed_error (printed, mid code 64) |  | -0.0296 LSB | 0.0316 LSB | -0.108 LSB | dac_trim |
@@ -52,19 +54,19 @@ Every figure in this table was made by `signoff run signoff/soatrim.toml` inside
 | trim_reach_low | 4 Cu at least | 7.64 Cu | 7.8 Cu | 7.44 Cu | dac_trim |
 | trim_reach_high | 4 Cu at least | 7.6 Cu | 7.52 Cu | 7.7 Cu | dac_trim |
 | trim_step | 0.2 Cu | 0.161 Cu | 0.156 Cu | 0.168 Cu | dac_trim |
-| comparator_decision (typical and fast_hot printed) | 12 ns at slow_cold | 5.41 ns | 9.79 ns | 3.82 ns | comp_delay |
+| comparator_decision (typical and fast_hot printed) | 12 ns at slow_cold | 5.41 ns | 9.80 ns | 3.83 ns | comp_delay |
 | comp_wrong_decisions (project row) | 0 | 0 | 0 | 0 | comp_delay |
 | comp_noise (printed, from .noise) |  | 59.2 uV | 42.9 uV | 79.4 uV | comp_noise |
-| ripple_shift, ripple_shift_stretch | 1 LSB, 0.5 LSB stretch | 0.25 LSB | 0.375 LSB | 0.375 LSB | adc_ripple |
-| ripple_shift_mismatch (4 draws at typical) | 1 LSB | 0.375, 0.125, 0.375, 0.500 LSB | | | adc_ripple |
-| ripple_sweep (printed) |  | 0.434 mV | 0.726 mV | 0.237 mV | adc_ripple |
-| analog_current | 30 uA at typical | 23.4 uA |  |  | adc_power |
+| ripple_shift, ripple_shift_stretch | 1 LSB, 0.5 LSB stretch | 0.25 LSB | 0.5 LSB | 0.375 LSB | adc_ripple |
+| ripple_shift_mismatch (4 draws at typical) | 1 LSB | 0.375, 0.25, 0.5, 0.375 LSB | | | adc_ripple |
+| ripple_sweep (printed) |  | 0.433 mV | 0.719 mV | 0.236 mV | adc_ripple |
+| analog_current | 30 uA at typical | 18.4 uA |  |  | adc_power |
 | sample_tau_max (project row) | 2 ns | 0.139 ns | 0.335 ns | 0.115 ns | sample_tau |
 | sample_tau_spread (project row) | 0.5 ns | 0.0524 ns | 0.249 ns | 0.0278 ns | sample_tau |
 | logic_bench_failures, logic_bench_conversions | 0, 1024 at least | 0, 2064 |  |  | logic_bench (Icarus) |
 | logic_reset_unknown | 0 | 0 |  |  | logic_reset (Icarus) |
 
-The run ended SIGNOFF OPEN: every built row above was met, and the four faults were caught. The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and the circuit fault that waits for the model are not built yet and stand in `signoff/pending`. signoff/sar_dac.toml and signoff/sar_comp.toml ended SIGNOFF PASS in the same run. The trim code that dac_trim picks at typical is 62, where code 64 would leave 0.030 LSB, so the trimmed error at typical (0.131 LSB) is above the 0.06 LSB that the architecture budgets, though inside the specification's 0.25 LSB. The same DAC with the earlier plan of sixteen inputs a code picked 63 (0.074 LSB).
+The run ended SIGNOFF OPEN: every built row above was met, and the four faults were caught. The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and the circuit fault that waits for the model are not built yet and stand in `signoff/pending`. signoff/sar_dac.toml and signoff/sar_comp.toml ended SIGNOFF PASS in the same run. The trim code that dac_trim picks at typical is 62, where code 64 would leave 0.030 LSB, so the trimmed error at typical (0.131 LSB) is above the 0.06 LSB that the architecture budgets, though inside the specification's 0.25 LSB. The same DAC with the earlier plan of sixteen inputs a code picked 63 (0.074 LSB). With the comparator strobed ten times a frame instead of thirteen, the analog current fell from 23.4 uA (CI run of 8ac8cf5) to 18.4 uA.
 
 ## Drawn blocks
 
@@ -83,24 +85,24 @@ sar_comp (`layout/sar_comp.tcl`, 4057 um2) draws the core (input pair, latch, bu
 | Cp3, non-MIM capacitance on the LSB node (typical, slow_cold, fast_hot) | 1 Cu (architecture budget) | 0.7 Cu estimated | 14.2, 14.5, 14.1 fF (0.60, 0.52, 0.70 Cu) | CI run above |
 | unit_capacitor at typical | 20 fF at least | 22.45 fF | 23.79 fF | same as dac_trimmed_error |
 | trim_step, worst corner | 0.2 Cu | 0.124 Cu | 0.168 Cu (fast_hot) | same |
-| comparator_decision, 1 mV (typical, slow_cold, fast_hot) | 12 ns at slow_cold | 2.36, 4.91, 1.52 ns | 5.41, 9.79, 3.82 ns | `signoff sim signoff/soatrim.toml comp_delay --schematic` on b50d9ef (comparator schematic without wire loads), CI run above |
+| comparator_decision, 1 mV (typical, slow_cold, fast_hot) | 12 ns at slow_cold | 2.36, 4.91, 1.52 ns | 5.41, 9.80, 3.83 ns | `signoff sim signoff/soatrim.toml comp_delay --schematic` on b50d9ef (comparator schematic without wire loads), CI run above |
 | comp_wrong_decisions (typical, slow_cold, fast_hot) | 0 | 0, 0, 0 | 0, 0, 0 | same |
 | comp_noise, from .noise (typical, fast_hot) | printed | 82.6, 120.7 uV | 59.2, 79.4 uV | same |
-| analog_current at typical | 30 uA | 10.04 uA | 23.40 uA (VDDA 20.47, VREF 2.93; VDDD 1.95 reported) | `signoff sim signoff/soatrim.toml adc_power --corner typical` on cc06344 (schematic comparator before its fix), CI run above |
+| analog_current at typical | 30 uA | 10.04 uA | 18.44 uA (VDDA 15.51, VREF 2.93; VDDD 2.18 reported) | `signoff sim signoff/soatrim.toml adc_power --corner typical` on cc06344 (schematic comparator before its fix), CI run above |
 
 Cp3 is the LSB node at full trim code, found from the simulated weights, less its 133 MIM units, so it holds everything on the node that is not a MIM unit. Each unit also couples about 1.3 to 1.5 fF from its top-plate metal to its own bottom plate, which acts as part of the unit. The drawn comparator is slower and draws more current than its schematic, because its 441 fF of wiring is charged on every clock cycle, but both stay inside the specification's limits.
 
 ## Crossed corners
 
-`make crossed` runs the shortest bench of each block at six corners that cross the locked ones, from `signoff/crossed/soatrim_crossed.toml`: ff at 1.62 V and 125 C, ss at 1.98 V and -40 C, the passives high with ff and low with ss, and both passive corners with tt. It is not part of CI. The figures below are from `signoff sim` runs of that configuration on commit 8ac8cf5 (dac_trim on d9dec48, whose DAC, drivers and trim procedure are the same), with the DAC and comparator extracted.
+`make crossed` runs the shortest bench of each block at six corners that cross the locked ones, from `signoff/crossed/soatrim_crossed.toml`: ff at 1.62 V and 125 C, ss at 1.98 V and -40 C, the passives high with ff and low with ss, and both passive corners with tt. It is not part of CI. The figures below are from `signoff sim` runs of that configuration with the DAC and comparator extracted: sample_tau on commit 8ac8cf5, dac_trim on d9dec48 (the same DAC, drivers and trim procedure), and comp_delay on 8d44304, with the comparator's clock gated as in the top level.
 
 | Corner | sample_tau max, spread | comp_delay decision, wrong decisions | dac_trim trimmed error, held-code drift | trim step |
 |---|---|---|---|---|
 | ff, 1.62 V, 125 C, passives low | 0.126, 0.039 ns | 5.50 ns, 0 | 0.058, -0.073 LSB | 0.168 Cu |
-| ss, 1.98 V, -40 C, passives high | 0.166, 0.079 ns | 5.22 ns, 0 | 0.188, +0.057 LSB | 0.156 Cu |
-| ff, 1.98 V, 125 C, passives high | 0.122, 0.033 ns | 4.01 ns, 0 | 0.191, +0.060 LSB | 0.157 Cu |
-| ss, 1.62 V, -40 C, passives low | 0.312, 0.228 ns | 9.17 ns, 0 | 0.054, -0.077 LSB | 0.167 Cu |
-| tt, 1.8 V, 27 C, passives high | 0.145, 0.057 ns | 5.56 ns, 0 | 0.191, +0.060 LSB | 0.156 Cu |
+| ss, 1.98 V, -40 C, passives high | 0.166, 0.079 ns | 5.24 ns, 0 | 0.188, +0.057 LSB | 0.156 Cu |
+| ff, 1.98 V, 125 C, passives high | 0.122, 0.033 ns | 4.02 ns, 0 | 0.191, +0.060 LSB | 0.157 Cu |
+| ss, 1.62 V, -40 C, passives low | 0.312, 0.228 ns | 9.18 ns, 0 | 0.054, -0.077 LSB | 0.167 Cu |
+| tt, 1.8 V, 27 C, passives high | 0.145, 0.057 ns | 5.57 ns, 0 | 0.191, +0.060 LSB | 0.156 Cu |
 | tt, 1.8 V, 27 C, passives low | 0.134, 0.048 ns | 5.24 ns, 0 | 0.058, -0.073 LSB | 0.168 Cu |
 
 Every row holds at every crossed corner. unit_capacitor, a row at typical only, reads 20.2 fF with the low passives. The trimmed error is largest with the high passives, where the code held from typical meets the largest Cu.
@@ -166,17 +168,17 @@ The iterations fall by 23 %. The CPU seconds of the two timings disagree by more
 
 ### Whole CI run
 
-The clean-clone `bash .ci/run` of commit 8ac8cf5 (empty HOME, CI=true, 8 cores, nothing else running apart from seven single-bench runs at the crossed corners, about 8 CPU minutes) took 51 min 48 s of wall time and 4.2 CPU-hours of CPU time (user 248 min 58 s, system 3 min 4 s). That is over the 3 CPU-hours and 30 minutes that CI aims at. Inside it, every converter deck cost 21 to 23 CPU seconds a simulated microsecond, against 8.4 s on the schematic at a load average of 3 to 4, because the DAC and comparator now come from their extractions (70 MOSFETs in the DAC against 41, and 441 fF of comparator wiring) and because every core was busy.
+The clean-clone `bash .ci/run` of commit 8d44304 (a copy of shared/ beside it, empty HOME, CI=true, 8 cores, nothing else running) took 28 min 22 s of wall time and 2.79 CPU-hours (user 165 min 29 s, system 2 min 11 s), inside the 30 minutes and 3 CPU-hours that CI aims at, though not by much. The same run of commit 8ac8cf5, whose circuits and benches 4d369db kept, had taken 4.2 CPU-hours and 51 min 48 s. `make test` (142 tests) and the three configurations run side by side, and the converter decks cost 14 to 16 CPU seconds a simulated microsecond with every core busy, against 21 to 23 before.
 
 | Bench | Runs in CI | Simulated per run | CPU per run in CI | CPU in all |
 |---|---|---|---|---|
-| adc_dc | 3 corners | 70.0 us: trim search at typical (2 decks of 12 conversions), held code (12), fit (2 of 8), test (2 of 8) | 1441 to 1519 s | about 4450 s |
-| adc_ripple | 3 corners, 4 draws at typical | 50.4 us: one sweep deck of 29 cases (9.0 us), 5 decks of 8 conversions | 1115 to 1282 s | about 8400 s |
+| adc_ripple | 3 corners, 4 draws at typical | 50.4 us: one sweep deck of 29 cases (9.0 us, 78 to 111 s), 5 decks of 8 conversions | 717 to 795 s | 5272 s |
+| adc_dc | 3 corners | 45.4 us: held code (12 conversions), fit (2 decks of 8), test (2 of 8) | 640 to 690 s | 1981 s |
+| adc_trim | typical | 24.6 us: trim search (2 decks of 12 conversions) | 359 s | 359 s |
 | dac_trim | 3 corners, 10 draws, 3 for the trim_bits_reversed fault, 3 in signoff/sar_dac.toml | DAC and drivers only | about 90 s | about 1700 s |
-| others | adc_power, comp_delay, comp_noise and sample_tau at 3 corners, logic benches, the faults | | | about 600 s |
-| `make all`, `make test`, DRC, LVS and extraction | once | | | about 450 s |
+| others | adc_power, comp_delay, comp_noise and sample_tau at 3 corners, logic benches, the other faults, `make all`, `make test`, DRC, LVS and extraction | | | about 750 s |
 
-adc_ripple and adc_dc hold about three quarters of the CPU time, and their runs of 20 to 25 minutes set the wall time. The next savings are in the converter decks themselves: the trim search, which every adc_dc corner repeats at typical (24 of its 70 microseconds), the held-code deck at typical, which repeats what the search already measured, and the extracted DAC's 66 separate trim switches, which a bit-wide switch per bit would cut to 14 if the bits stay binary with their junctions.
+signoff starts the runs in the order of the specification's rows, so adc_ripple's last two draws wait for adc_dc's runs to finish and end the run about 25 minutes in. By its CPU time, a 2-core machine would need about 85 minutes for the same work (an estimate, not run).
 
 ## Documents
 
