@@ -129,6 +129,11 @@ Held trim code one off after the strobe gating
 
 The first adc_trim run after the comparator's strobe was gated found code 67, so the project row ``trim_code_held`` failed against the code 66 that adc_dc held, which came from the search before the gating. The typical search lands close to the line between 66 and 67: the boundary error at search code 48 read +1.01 LSB before the gating and +1.20 LSB after it, with -0.77 LSB at code 80 both times, so the removed strobe before the MSB trial was enough to move the pick by one code. For a while the converter decks ran at chgtol=1e-13, which put the pick back at 66, but that setting also let decisions stray (next entry). At the adopted chgtol=3e-14 the search finds 67 again, and adc_dc holds 67. The row stays, so a design change that moves the typical code fails until the held code follows it.
 
+Strobe gate without a clock buffer
+----------------------------------
+
+With the and2 cell driving the comparator's clock directly, comp_delay's own tests failed: the strongarm stand-in that plays a good comparator decided strobe B of the second test the wrong way, with its preamp outputs 3.4 mV apart, and the inverted stand-in showed two wrong strobes instead of four. The same stand-in decided every strobe correctly when the and2 was followed by the clock buffer that had driven the comparator before, and failed with the and2 alone even with the gate held open, so the cause was the and2's weaker clock edge and not the gating. The drawn comparator decided every strobe correctly either way. The and2 is now followed by the kit clock buffer, in the top level and in comp_delay. A first version of the gated comp_delay also switched its enable at the falling clock edge itself, so the gate passed a runt pulse at 3 and 8 periods. Its enable now changes 2 ns after the edge, as the controller's does.
+
 Wrong decisions at slow_cold with chgtol=1e-13
 ----------------------------------------------
 
