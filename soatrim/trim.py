@@ -204,10 +204,16 @@ def boundary_inputs(transition=512, per_side=6, spacing_lsb=1.1875, lsb=LSB, off
 
 
 def _quantised(position, level, step, transition):
-    below = transition + level + (1 - step / SEGMENT_CODES) * position
+    # in place, since the grid search spends most of its time here
+    below = (1 - step / SEGMENT_CODES) * position
+    below += transition + level
     above = below + step
-    return np.where(above >= transition - 0.5, np.floor(above + 0.5),
-                    np.minimum(np.floor(below + 0.5), transition - 1))
+    above += 0.5
+    np.floor(above, out=above)
+    below += 0.5
+    np.floor(below, out=below)
+    np.minimum(below, transition - 1, out=below)
+    return np.where(above >= transition, above, below)
 
 
 def _transition_step(position, codes, transition):
@@ -238,7 +244,9 @@ def _transition_step(position, codes, transition):
         steps = step + np.arange(-step_span, step_span + GRID_STEP / 2, GRID_STEP)
         level_grid, step_grid = np.meshgrid(levels, steps, indexing="ij")
         model = _quantised(position, level_grid[..., None], step_grid[..., None], transition)
-        cost = ((model - codes) ** 2).sum(axis=-1)
+        model -= codes
+        cost = np.einsum("...i,...i->...", model, model)
+        model += codes
         best = cost == cost.min()
         if not (best[0].any() or best[-1].any() or best[:, 0].any() or best[:, -1].any()):
             break

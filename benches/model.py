@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from soatrim import blocks, dac, dc, model, spice, sweep, trim
+
+TRIM_CODE = dc.TYPICAL_TRIM_CODE
+AC_CODES = sorted({0, *(1 << bit for bit in range(model.TRIM_BITS)), 127, TRIM_CODE})
+MISMATCH_UNITS = 256
+MISMATCH_SEED = 20261219
+COMPARATOR_DRAWS = 8
+# 3 ns steps over the 27.03 ns ripple period; the model interpolates between them
+RIPPLE_DELAYS = [step * 3e-9 for step in range(9)]
+
+
+def temperature(header):
+    found = re.findall(r"^\.temp\s+(\S+)", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{header} does not set .temp exactly once")
+    return float(found[0]) + 273.15
+
+
+def array(folder, name, header):
+    """The array's capacitances at every trim code that the model reads."""
+    log = spice.run(dac.capacitance_deck(AC_CODES), folder, name, header)
+    return dac.read_capacitances(log, AC_CODES)
+
+
+def main():
+    folder = spice.work_folder()
+    header = spice.corner_header()
+    at_typical = spice.setting("SIGNOFF_CORNER") == "typical"
+    typical = header if at_typical else spice.typical_header(folder)
+    netlist = spice.cell_netlist().read_text()
+
+    # unit mismatch from the kit's model: separate units drawn in one run with a fixed seed
+    width, length = dac.unit_geometry(netlist)
+    log = spice.run(dac.unit_deck(MISMATCH_UNITS, width, length), folder, "units",
+                    spice.mismatch_header(folder, MISMATCH_SEED))
+    unit_mean, unit_sigma = dac.unit_spread(log, MISMATCH_UNITS)
+
+    # array capacitances here and at typical
+    here = array(folder, "array", header)
+    at_trim = here if at_typical else array(folder, "array_typical", typical)
+    lsb_units = dac.node_units(netlist) - dac.LSB_ARRAY_CU
+
+    # comparator, sampler and supply coupling here
+    noise = blocks.comparator_noise(folder, header)
+    noise_typical = noise if at_typical else blocks.comparator_noise(folder, typical)
+    comparator = blocks.comparator_offsets(folder, header, draws=COMPARATOR_DRAWS)
+    tau = blocks.sampler_tau(folder, header)
+    (clean, swept), _ = sweep.run(dc.volts_at(512), TRIM_CODE, RIPPLE_DELAYS, folder, "ripple", header)
+    ripple = [swept[delay] - clean for delay in RIPPLE_DELAYS]
+
+    # plate steps of the extracted array at the held code, as dac_trim simulates them
+    steps = dac.simulate([TRIM_CODE], ["full"], folder, "steps", header)[TRIM_CODE]["steps"]
+
+    def build(capacitances, comparator_noise):
+        return model.Parameters(
+            to_msb=capacitances[0]["to_msb"], to_lsb=capacitances[0]["to_lsb"],
+            bridge=capacitances[0]["bridge"], msb_node=capacitances[0]["msb_node"],
+            lsb_node={code: entry["lsb_node"] for code, entry in capacitances.items()},
+            lsb_units=lsb_units, unit_sigma=unit_sigma,
+            vcm_capacitance=capacitances[0]["vcm_capacitance"], vcm_resistance=capacitances[0]["vcm_resistance"],
+            temperature=temperature(header), tau_volts=tuple(tau.volts), tau=tau.by_plate,
+            noise=comparator_noise, offset=comparator.offset, offset_sigma=comparator.offset_sigma,
+            cm_slope=comparator.slope, cm_slope_sigma=comparator.slope_sigma,
+            ripple_delays=tuple(RIPPLE_DELAYS), ripple=tuple(ripple))
+
+    corner = build(here, noise)
+    search = build(at_trim, noise_typical)
+    unit = corner.unit
+    print(f"* unit mismatch: {MISMATCH_UNITS} separate {width:g} x {length:g} um units, seed {MISMATCH_SEED}: "
+          f"{unit_mean * 1e15:.3f} fF, sigma {unit_sigma * 100:.4f} %")
+    print(f"* array: unit {unit * 1e15:.3f} fF, bridge {corner.bridge / unit:.4f} cu, "
+          f"msb node {corner.msb_node / unit:.3f} cu, lsb node at trim code 0 {corner.lsb_node[0] / unit:.3f} cu, "
+          f"{lsb_units} mim units beside the lsb array")
+    print(f"* trim bits, cu: {' '.join(f'{value / unit:.4f}' for value in corner.trim_bits())}")
+    print(f"* vcm decoupling {corner.vcm_capacitance * 1e12:.3f} pF, divider {corner.vcm_resistance / 1e6:.3f} Mohm")
+    print(f"* comparator noise {noise * 1e6:.2f} uV rms (estimate from .noise), offset {comparator.offset * 1e3:+.3f} mV "
+          f"sigma {comparator.offset_sigma * 1e3:.3f} mV, common-mode slope {comparator.slope:+.5f} "
+          f"sigma {comparator.slope_sigma:.5f} over {COMPARATOR_DRAWS} draws")
+    print(f"* tracking tau at {', '.join(f'{volts:g}' for volts in tau.volts)} V: "
+          + "; ".join(f"plate {plate} {' '.join(f'{value * 1e9:.3f}' for value in tau.by_plate[plate])} ns"
+                      for plate in (9, 6)))
+    print(f"* ripple at the msb decision by delay: "
+          + " ".join(f"{delay * 1e9:.0f}:{value * 1e3:+.3f}" for delay, value in zip(RIPPLE_DELAYS, ripple)) + " mV")
+    print(f"* temperature {corner.temperature:.2f} K, kT/C on each top plate "
+          f"{model.Converter(corner, model.NOMINAL, TRIM_CODE).ktc * 1e6:.1f} uV rms")
+
+    # agreement at the held code, then the model alone at the bank's ends and middle
+    nominal = model.Converter(corner, model.NOMINAL, TRIM_CODE, ripple=False).boundary_error()
+    extracted = dac.weight_error(steps)
+    print(f"* boundary weight error at trim code {TRIM_CODE}: model {nominal:+.4f} LSB, "
+          f"extracted plate steps {extracted:+.4f} LSB")
+    print("* model boundary weight error at trim codes 0, 64, 127: "
+          + ", ".join(f"{model.Converter(corner, model.NOMINAL, code, ripple=False).boundary_error():+.4f}"
+                      for code in (0, 64, 127)) + " LSB")
+    print(f"model_error_lsb = {nominal:.4f}")
+    print(f"extracted_error_lsb = {extracted:.4f}")
+    print(f"agreement_lsb = {abs(nominal - extracted):.4f}")
+
+    # mismatch draws, each trimmed at typical by the production procedure
+    results = model.run_draws(corner, search, folder / "draws")
+    codes = [result.trim_code for result in results]
+    print(f"* {len(results)} draws: trim codes {min(codes)} to {max(codes)}, "
+          f"sndr {min(r.sndr for r in results):.2f} to {max(r.sndr for r in results):.2f} dB, "
+          f"dnl {min(r.dnl for r in results):.3f} to {max(r.dnl for r in results):.3f} LSB")
+    print(f"sndr_p10_db = {model.percentile([r.sndr for r in results], 10):.3f}")
+    print(f"sndr_median_db = {model.percentile([r.sndr for r in results], 50):.3f}")
+    print(f"dnl_p90_lsb = {model.percentile([r.dnl for r in results], 90):.4f}")
+    print(f"trimmed_error_p90_lsb = {model.percentile([abs(r.boundary_error) for r in results], 90):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, trim.CodeFileError, ValueError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)
