@@ -2,7 +2,6 @@
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -11,9 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 RC_RULES = KIT / "libs.tech/openlane"
-CORES = 2
-# guard against a hung tool, far above the 2 minutes that a whole run takes on 2 cores
-TOOL_MINUTES = 20
+# signoff counts one core for each bench run, and the bench's own time limit stops a hung tool
+CORES = 1
 
 # slow with maximum wiring RC, fast with minimum, power at typical
 CORNERS = {"slow": ("SLOW_LIB_FILES", "max"), "fast": ("FAST_LIB_FILES", "min")}
@@ -97,14 +95,7 @@ def figure_lines(timing, power, drc_report, route_log):
 
 def run(command, log, cwd, env=None):
     with open(log, "w") as output:
-        process = subprocess.Popen(command, cwd=cwd, env=env, stdout=output, stderr=subprocess.STDOUT,
-                                   start_new_session=True)
-        try:
-            code = process.wait(timeout=TOOL_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise FlowError(f"{command[0]} ran past {TOOL_MINUTES} minutes, see {log}") from None
+        code = subprocess.run(command, cwd=cwd, env=env, stdout=output, stderr=subprocess.STDOUT).returncode
     if code != 0:
         tail = "\n".join(Path(log).read_text(errors="replace").splitlines()[-30:])
         raise FlowError(f"{' '.join(map(str, command))} failed with exit code {code}, see {log}\n{tail}")

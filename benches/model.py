@@ -104,7 +104,10 @@ def main():
     print(f"agreement_lsb = {abs(nominal - extracted):.4f}")
 
     # mismatch draws, each trimmed at typical by the production procedure
+    model.save_parameters(corner, folder / "parameters.json")
+    model.save_parameters(search, folder / "parameters_typical.json")
     results = model.run_draws(corner, search, folder / "draws")
+    model.save_results(results, folder / "draws.txt")
     codes = [result.trim_code for result in results]
     print(f"* {len(results)} draws: trim codes {min(codes)} to {max(codes)}, "
           f"sndr {min(r.sndr for r in results):.2f} to {max(r.sndr for r in results):.2f} dB, "

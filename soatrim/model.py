@@ -1,5 +1,6 @@
+import json
 import math
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy
@@ -380,3 +381,35 @@ def run_draw(part, parameters, typical, folder):
 
 def run_draws(parameters, typical, folder, count=DRAWS):
     return [run_draw(draw(index), parameters, typical, folder) for index in range(count)]
+
+
+def save_parameters(parameters, path):
+    Path(path).write_text(json.dumps(asdict(parameters), indent=1) + "\n")
+
+
+def load_parameters(path):
+    """Parameters written by save_parameters; a missing or changed entry is refused by Parameters itself."""
+    try:
+        values = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ValueError(f"{path}: unreadable parameters ({error})") from None
+    for name in ("to_msb", "to_lsb", "lsb_node", "tau"):
+        if not isinstance(values.get(name), dict):
+            raise ValueError(f"{path}: {name} is missing")
+        values[name] = {int(key): (tuple(value) if isinstance(value, list) else value)
+                        for key, value in values[name].items()}
+    for name in ("tau_volts", "ripple_delays", "ripple"):
+        if not isinstance(values.get(name), list):
+            raise ValueError(f"{path}: {name} is missing")
+        values[name] = tuple(values[name])
+    try:
+        return Parameters(**values)
+    except TypeError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
+def save_results(results, path):
+    lines = ["draw trim_code boundary_error_lsb sndr_db dnl_lsb gain offset_lsb"]
+    lines += [f"{r.index} {r.trim_code} {r.boundary_error:.5f} {r.sndr:.4f} {r.dnl:.4f} {r.gain:.6f} {r.offset:.4f}"
+              for r in results]
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -279,3 +279,23 @@ def test_bench_without_its_environment_fails():
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "SIGNOFF_" in done.stderr
+
+
+def test_parameters_survive_their_file(tmp_path):
+    parameters = ideal(unit_sigma=0.002, noise=5e-5)
+    model.save_parameters(parameters, tmp_path / "parameters.json")
+    again = model.load_parameters(tmp_path / "parameters.json")
+    assert again == parameters
+
+
+@pytest.mark.parametrize("damage", ['"bridge": ', '"tau": ', "}"])
+def test_a_damaged_parameter_file_is_refused(tmp_path, damage):
+    path = tmp_path / "parameters.json"
+    model.save_parameters(ideal(), path)
+    text = path.read_text()
+    cut = text.index(damage) if damage != "}" else len(text) - 3
+    path.write_text(text[:cut] + text[cut + len(damage):] if damage != "}" else text[:cut])
+    with pytest.raises(ValueError):
+        model.load_parameters(path)
+    with pytest.raises(ValueError):
+        model.load_parameters(tmp_path / "missing.json")
