@@ -56,6 +56,30 @@ crossed: rtl
 	done; \
 	exit $$status
 
+POWERUP_CORNERS = typical slow_cold fast_hot
+
+# power-up from zero supplies at the three corners, outside CI; the corners run side by side, one ngspice each
+powerup: rtl layout
+	mkdir -p build/powerup
+	for corner in $(POWERUP_CORNERS); do rm -f build/powerup/$$corner.md build/powerup/$$corner.status; done
+	for corner in $(POWERUP_CORNERS); do \
+	  ( signoff sim signoff/powerup/soatrim_powerup.toml powerup --corner $$corner --out build/powerup/$$corner \
+	      > build/powerup/$$corner.log 2>&1; echo $$? > build/powerup/$$corner.status ) & \
+	done; \
+	wait
+	status=0; \
+	for corner in $(POWERUP_CORNERS); do \
+	  table=build/powerup/$$corner/spec/powerup/$$corner/powerup.md; \
+	  if [ "$$(cat build/powerup/$$corner.status)" = 0 ] && [ -s $$table ]; then \
+	    cp $$table build/powerup/$$corner.md && cat build/powerup/$$corner.md && echo; \
+	  else \
+	    echo "powerup $$corner failed, see build/powerup/$$corner.log"; status=1; \
+	  fi; \
+	done; \
+	$(PYTHON) -m soatrim.powerup $(POWERUP_CORNERS:%=build/powerup/%.md) > build/powerup/summary.md || status=1; \
+	cat build/powerup/summary.md; \
+	exit $$status
+
 sar-comp-gds: build/gds/sar_comp.gds
 
 build/gds/sar_comp.gds: layout/sar_comp.tcl
@@ -69,4 +93,4 @@ sar-comp-png: build/gds/sar_comp.gds
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-.PHONY: all rtl layout layout-plot test logic-bench logic-reset crossed sar-comp-gds sar-comp-png
+.PHONY: all rtl layout layout-plot test logic-bench logic-reset crossed powerup sar-comp-gds sar-comp-png
