@@ -66,7 +66,25 @@ build/gds/sar_comp.gds: layout/sar_comp.tcl
 sar-comp-png: build/gds/sar_comp.gds
 	$(KLAYOUT) -zz -r layout/sar_comp_png.py -rd gds=$< -rd png=doc/sar_comp_layout.png
 
+DATASHEET_CONFIG = signoff/datasheet/soatrim_datasheet.toml
+DATASHEET_RUNS = build/datasheet
+# bench, corner and run name; each run's log is kept beside its folder
+datasheet_run = signoff sim $(DATASHEET_CONFIG) $(1) --corner $(2) --out $(DATASHEET_RUNS)/$(3) \
+	> $(DATASHEET_RUNS)/$(3).log 2>&1 || { cat $(DATASHEET_RUNS)/$(3).log; exit 1; }
+
+# every plot of the datasheet from runs of its own, two runs side by side
+datasheet-plots: all layout-plot sar-comp-png
+	rm -rf $(DATASHEET_RUNS)
+	mkdir -p $(DATASHEET_RUNS)
+	( $(call datasheet_run,model,typical,model); \
+	  $(call datasheet_run,dac_codes,typical,dac_codes) ) & first=$$!; \
+	( $(call datasheet_run,comp_decision,typical,comp_decision_typical); \
+	  $(call datasheet_run,comp_decision,slow_cold,comp_decision_slow_cold); \
+	  $(call datasheet_run,ripple_delay,typical,ripple_delay) ) & second=$$!; \
+	status=0; wait $$first || status=1; wait $$second || status=1; exit $$status
+	$(PYTHON) doc/plots/datasheet.py $(DATASHEET_RUNS) doc
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-.PHONY: all rtl layout layout-plot test logic-bench logic-reset crossed sar-comp-gds sar-comp-png
+.PHONY: all rtl layout layout-plot test logic-bench logic-reset crossed sar-comp-gds sar-comp-png datasheet-plots

@@ -1,0 +1,102 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+
+from soatrim import model  # noqa: E402
+
+COLUMNS = ["draw", "trim_code", "boundary_error_lsb", "sndr_db", "dnl_lsb", "gain", "offset_lsb"]
+# draws.txt prints SNDR to 4 decimals and DNL to 4
+SNDR_AGREEMENT_DB = 0.01
+DNL_AGREEMENT_LSB = 1e-4
+
+
+def read_draws(path):
+    """draws.txt of a model run as model.Result entries, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != COLUMNS:
+        raise ValueError(f"{path} does not start with its column names")
+    results = []
+    for line in lines[1:]:
+        words = line.split()
+        try:
+            if len(words) != len(COLUMNS):
+                raise ValueError
+            result = model.Result(index=int(words[0]), trim_code=int(words[1]), boundary_error=float(words[2]),
+                                  sndr=float(words[3]), dnl=float(words[4]), gain=float(words[5]),
+                                  offset=float(words[6]))
+        except ValueError:
+            raise ValueError(f"{path}: unreadable line {line!r}") from None
+        numbers = (result.boundary_error, result.sndr, result.dnl, result.gain, result.offset)
+        if not all(math.isfinite(number) for number in numbers) or result.gain <= 0:
+            raise ValueError(f"{path}: unreadable line {line!r}")
+        results.append(result)
+    if not results:
+        raise ValueError(f"{path} holds no draws")
+    if len({result.index for result in results}) != len(results):
+        raise ValueError(f"{path} holds a draw twice")
+    return results
+
+
+def pick(results, percent):
+    """The draw whose SNDR is the nearest-rank percentile; of equal ones, the lowest draw number."""
+    value = model.percentile([result.sndr for result in results], percent)
+    return min((result for result in results if result.sndr == value), key=lambda result: result.index)
+
+
+def replay(result, parameters, typical, folder):
+    """The sine record of a draw, made again with run_draw's steps and its random stream.
+
+    The trim search and the fit draw from the stream first, so both run again before the sine. Returns
+    the fitted record, in ideal codes, with the fit of draws.txt. A record whose trim code or SNDR differs
+    from the draw's is refused.
+    """
+    part = model.draw(result.index)
+    rng = numpy.random.default_rng([model.SEED, part.index, 1])
+    found = model.production_trim(typical, part, folder, rng)
+    if found.code != result.trim_code:
+        raise ValueError(f"draw {result.index} trims to code {found.code} here, {result.trim_code} in its run")
+    converter = model.Converter(parameters, part, found.code)
+    model.two_point_fit(converter, found.code, rng)
+    volts, slopes = model.sine()
+    fitted = (converter.convert(volts, slopes, rng) - result.offset) / result.gain
+    value = model.sndr(fitted, model.SINE_CYCLES)
+    if abs(value - result.sndr) > SNDR_AGREEMENT_DB:
+        raise ValueError(f"draw {result.index} gives {value:.4f} dB here, {result.sndr:.4f} dB in its run")
+    return fitted
+
+
+def linearity(result, parameters):
+    """Codes, DNL and INL of a draw at its trim code; its largest |DNL| must be the one in draws.txt."""
+    converter = model.Converter(parameters, model.draw(result.index), result.trim_code)
+    codes, dnl, inl = model.linearity(converter, result.gain)
+    worst = float(numpy.max(numpy.abs(dnl)))
+    if abs(worst - result.dnl) > DNL_AGREEMENT_LSB:
+        raise ValueError(f"draw {result.index} has a DNL of {worst:.4f} LSB here, {result.dnl:.4f} LSB in its run")
+    return codes, dnl, inl
+
+
+def spectrum(record, frame=model.FRAME, full_scale=model.SINE_AMPLITUDE / model.LSB):
+    """Frequencies in Hz and levels in dBFS up to Nyquist, DC left out, rectangular window.
+
+    full_scale is the amplitude, in the record's units, of a sine over the whole input range. The record
+    must be coherent, so each tone falls in one bin.
+    """
+    record = numpy.asarray(record, dtype=float)
+    if record.ndim != 1 or len(record) < 8 or not numpy.all(numpy.isfinite(record)):
+        raise ValueError("the record is not a finite series of 8 samples or more")
+    if full_scale <= 0:
+        raise ValueError(f"a full scale of {full_scale} gives no level")
+    amplitude = 2 * numpy.abs(numpy.fft.rfft(record - record.mean())) / len(record)
+    if len(record) % 2 == 0:
+        amplitude[-1] /= 2
+    frequencies = numpy.arange(len(amplitude)) / (len(record) * frame)
+    with numpy.errstate(divide="ignore"):
+        levels = 20 * numpy.log10(amplitude / full_scale)
+    return frequencies[1:], levels[1:]
