@@ -11,7 +11,10 @@ TRIM_CODE = dc.TYPICAL_TRIM_CODE
 AC_CODES = sorted({0, *(1 << bit for bit in range(model.TRIM_BITS)), 127, TRIM_CODE})
 MISMATCH_UNITS = 256
 MISMATCH_SEED = 20261219
-COMPARATOR_DRAWS = 8
+COMPARATOR_DRAWS = 32
+TAU_INPUTS = (0.0, 0.3, 0.6, 0.9, 1.2)
+# the 8 Cu plate's gate stands for the 4 Cu and 2 Cu plates', which are scaled with their plates
+TAU_PLATES = {9: "bp9", 8: "bp9", 7: "bp9", 6: "bp6"}
 # 3 ns steps over the 27.03 ns ripple period; the model interpolates between them
 RIPPLE_DELAYS = [step * 3e-9 for step in range(9)]
 
@@ -51,7 +54,8 @@ def main():
     noise = blocks.comparator_noise(folder, header)
     noise_typical = noise if at_typical else blocks.comparator_noise(folder, typical)
     comparator = blocks.comparator_offsets(folder, header, draws=COMPARATOR_DRAWS)
-    tau = blocks.sampler_tau(folder, header)
+    measured = blocks.sampler_tau(folder, header, TAU_INPUTS)
+    tau = {plate: tuple(measured[name]) for plate, name in TAU_PLATES.items()}
     (clean, swept), _ = sweep.run(dc.volts_at(512), TRIM_CODE, RIPPLE_DELAYS, folder, "ripple", header)
     ripple = [swept[delay] - clean for delay in RIPPLE_DELAYS]
 
@@ -65,9 +69,9 @@ def main():
             lsb_node={code: entry["lsb_node"] for code, entry in capacitances.items()},
             lsb_units=lsb_units, unit_sigma=unit_sigma,
             vcm_capacitance=capacitances[0]["vcm_capacitance"], vcm_resistance=capacitances[0]["vcm_resistance"],
-            temperature=temperature(header), tau_volts=tuple(tau.volts), tau=tau.by_plate,
-            noise=comparator_noise, offset=comparator.offset, offset_sigma=comparator.offset_sigma,
-            cm_slope=comparator.slope, cm_slope_sigma=comparator.slope_sigma,
+            temperature=temperature(header), tau_volts=TAU_INPUTS, tau=tau,
+            noise=comparator_noise, offset=comparator.nominal_offset, offset_sigma=comparator.offset_spread,
+            cm_slope=comparator.nominal_slope, cm_slope_sigma=comparator.slope_spread,
             ripple_delays=tuple(RIPPLE_DELAYS), ripple=tuple(ripple))
 
     corner = build(here, noise)
@@ -80,12 +84,12 @@ def main():
           f"{lsb_units} mim units beside the lsb array")
     print(f"* trim bits, cu: {' '.join(f'{value / unit:.4f}' for value in corner.trim_bits())}")
     print(f"* vcm decoupling {corner.vcm_capacitance * 1e12:.3f} pF, divider {corner.vcm_resistance / 1e6:.3f} Mohm")
-    print(f"* comparator noise {noise * 1e6:.2f} uV rms (estimate from .noise), offset {comparator.offset * 1e3:+.3f} mV "
-          f"sigma {comparator.offset_sigma * 1e3:.3f} mV, common-mode slope {comparator.slope:+.5f} "
-          f"sigma {comparator.slope_sigma:.5f} over {COMPARATOR_DRAWS} draws")
-    print(f"* tracking tau at {', '.join(f'{volts:g}' for volts in tau.volts)} V: "
-          + "; ".join(f"plate {plate} {' '.join(f'{value * 1e9:.3f}' for value in tau.by_plate[plate])} ns"
-                      for plate in (9, 6)))
+    print(f"* comparator noise {noise * 1e6:.2f} uV rms (estimate from .noise), threshold "
+          f"{comparator.nominal_offset * 1e3:+.3f} mV sigma {comparator.offset_spread * 1e3:.3f} mV, common-mode slope "
+          f"{comparator.nominal_slope:+.5f} sigma {comparator.slope_spread:.5f}, nominal from strobes, "
+          f"spreads from {COMPARATOR_DRAWS} held preamps")
+    print(f"* tracking tau at {', '.join(f'{volts:g}' for volts in TAU_INPUTS)} V: "
+          + "; ".join(f"plate {plate} {' '.join(f'{value * 1e9:.3f}' for value in tau[plate])} ns" for plate in (9, 6)))
     print(f"* ripple at the msb decision by delay: "
           + " ".join(f"{delay * 1e9:.0f}:{value * 1e3:+.3f}" for delay, value in zip(RIPPLE_DELAYS, ripple)) + " mV")
     print(f"* temperature {corner.temperature:.2f} K, kT/C on each top plate "

@@ -185,8 +185,12 @@ print noise_uv
 """
 
 
-def comparator_offsets(folder, header, common_modes=(0.5, 0.6, 0.7), draws=8, seed=7):
-    """Thresholds of the nominal comparator and of draws mismatch draws (one deck, one seed), see Offsets."""
+def comparator_offsets(folder, header, common_modes=(0.5, 0.6, 0.7), draws=32, seed=7):
+    """Thresholds of the nominal comparator from strobes, and of draws mismatch draws from the held preamp.
+
+    A strobed threshold costs about a third of a CPU second a strobe for each comparator, so the draws,
+    which give only the spread, balance the preamp at its operating point instead (preamp_thresholds).
+    """
     common_modes = [float(volts) for volts in common_modes]
     if not any(math.isclose(volts, REFERENCE_COMMON_MODE) for volts in common_modes):
         raise ValueError(f"the common modes must include {REFERENCE_COMMON_MODE} V")
@@ -201,7 +205,7 @@ def comparator_offsets(folder, header, common_modes=(0.5, 0.6, 0.7), draws=8, se
     drawn_header.write_text(with_mismatch(text, seed))
 
     nominal = comparator_thresholds(folder, "comp_offset_nominal", nominal_header, 1, common_modes)[0]
-    drawn = comparator_thresholds(folder, "comp_offset_draws", drawn_header, draws, common_modes)
+    drawn = preamp_thresholds(folder, "comp_offset_draws", drawn_header, draws, common_modes)
 
     return summary(common_modes, nominal, drawn, seed)
 
@@ -220,6 +224,67 @@ def summary(common_modes, nominal, drawn, seed):
                    nominal_offset=nominal[reference], nominal_slope=slope(common_modes, nominal),
                    offset=offsets, slope=slopes, offset_spread=spread(offsets), slope_spread=spread(slopes),
                    seed=seed)
+
+
+# preamp held as in the noise run, in the middle of its integration ramp
+PREAMP_HOLD = 0.5
+PREAMP_STEP = 2e-3
+
+
+def preamp_deck(count, common_modes):
+    """count comparators on one pair of inputs, each preamp held at PREAMP_HOLD with its tail on.
+
+    At each common mode the inputs sit PREAMP_STEP apart either way, and each comparator prints the
+    difference of its two drain currents.
+    """
+    lines = [f".include {spice.STANDARD_CELLS}",
+             "vdda vdda 0 {vdd}",
+             "vddd vddd 0 {vdd}",
+             "vinp inp 0 {vref/2}",
+             "vinn inn 0 {vref/2}",
+             "* strobe held high through the kit clock buffer",
+             "vclk clk_in 0 {vdd}",
+             "xclkbuf clk_in 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_2",
+             f"vhold hold 0 {PREAMP_HOLD}"]
+    for index in range(count):
+        lines += [f"xcomp{index} inp inn clk out{index} vdda 0 sar_comp",
+                  f"xload{index} out{index} 0 0 vddd vddd dout{index} sky130_fd_sc_hd__buf_1",
+                  f"vheldp{index} hold heldp{index} 0",
+                  f"vheldn{index} hold heldn{index} 0",
+                  f"rholdp{index} xcomp{index}.dp heldp{index} 1",
+                  f"rholdn{index} xcomp{index}.dn heldn{index} 1",
+                  f"rholdt{index} xcomp{index}.idle 0 1"]
+    lines += [".control", "set num_threads=1"]
+    for mode, volts in enumerate(common_modes):
+        for side, difference in (("low", -PREAMP_STEP), ("high", PREAMP_STEP)):
+            lines += [f"alter vinp dc = {volts + difference / 2:.6f}",
+                      f"alter vinn dc = {volts - difference / 2:.6f}",
+                      "op"]
+            lines += [f"let gap{index}_{mode}_{side} = i(vheldp{index}) - i(vheldn{index})" for index in range(count)]
+            lines += [f"print gap{index}_{mode}_{side}" for index in range(count)]
+            lines.append("destroy all")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def balance(low, high, step=PREAMP_STEP):
+    """Input difference at which the drain currents cross, from their gaps at -step and +step."""
+    if not (math.isfinite(low) and math.isfinite(high)) or low == high:
+        raise ValueError(f"drain-current gaps {low} and {high} give no crossing")
+    crossing = -step + 2 * step * low / (low - high)
+    if abs(crossing) > 10 * step:
+        raise ValueError(f"the crossing at {crossing * 1e3:.2f} mV lies far outside the +-{step * 1e3:.0f} mV steps")
+    return crossing
+
+
+def preamp_thresholds(folder, name, header, count, common_modes):
+    """Thresholds (V) of count held preamps at each common mode, one deck and one op each way."""
+    log = spice.run(preamp_deck(count, common_modes), folder, name, header)
+    names = [f"gap{index}_{mode}_{side}" for index in range(count) for mode in range(len(common_modes))
+             for side in ("low", "high")]
+    gaps = spice.measured(log, names)
+    return [[balance(gaps[f"gap{index}_{mode}_low"], gaps[f"gap{index}_{mode}_high"])
+             for mode in range(len(common_modes))] for index in range(count)]
 
 
 def with_mismatch(text, seed):

@@ -297,3 +297,39 @@ def test_plate_taus_read_each_plate_and_refuse_missing_one():
     del table["v(bp6)"]
     with pytest.raises(spice.SimulationError, match="bp6"):
         blocks.plate_taus(table, [1e-9], [0.6])
+
+
+# held preamp
+
+def test_balance_finds_the_crossing_of_the_drain_currents():
+    step = blocks.PREAMP_STEP
+    assert blocks.balance(-1e-6, 1e-6) == pytest.approx(0.0, abs=1e-12)
+    # a gap rising from -1 to +3 crosses a quarter of the way from -step to +step
+    assert blocks.balance(-1e-6, 3e-6) == pytest.approx(-step / 2)
+    assert blocks.balance(3e-6, -1e-6) == pytest.approx(step / 2)
+
+
+@pytest.mark.parametrize("low, high", [(1e-6, 1e-6), (float("nan"), 1e-6), (1e-6, 1.01e-6)])
+def test_balance_refuses_no_crossing_or_a_far_one(low, high):
+    with pytest.raises(ValueError):
+        blocks.balance(low, high)
+
+
+def test_preamp_deck_holds_every_preamp_and_prints_both_sides():
+    deck = blocks.preamp_deck(3, (0.5, 0.6))
+    assert deck.count("sar_comp") == 3
+    assert "rholdt2 xcomp2.idle 0 1" in deck
+    assert "alter vinp dc = 0.499000" in deck and "alter vinn dc = 0.501000" in deck
+    assert "alter vinp dc = 0.601000" in deck and "alter vinn dc = 0.599000" in deck
+    assert "print gap2_1_high" in deck and deck.count(" op") + deck.count("\nop") == 4
+
+
+def test_preamp_thresholds_read_every_gap(tmp_path, monkeypatch):
+    log = "\n".join(f"gap{index}_{mode}_{side} = {value:e}" for index in range(2) for mode in range(2)
+                    for side, value in (("low", -1e-6), ("high", 3e-6)))
+    monkeypatch.setattr(blocks.spice, "run", lambda *arguments: log)
+    found = blocks.preamp_thresholds(tmp_path, "pre", tmp_path / "header.spice", 2, (0.5, 0.6))
+    assert found == [[pytest.approx(-1e-3)] * 2] * 2
+    monkeypatch.setattr(blocks.spice, "run", lambda *arguments: log.replace("gap1_1_high", "gap1_1_hi"))
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.preamp_thresholds(tmp_path, "pre", tmp_path / "header.spice", 2, (0.5, 0.6))
