@@ -112,13 +112,20 @@ def main():
     model.save_parameters(search, folder / "parameters_typical.json")
     results = model.run_draws(corner, search, folder / "draws")
     model.save_results(results, folder / "draws.txt")
-    codes = [result.trim_code for result in results]
+    codes = [result.trim_code for result in results if not result.refused]
+    refused = sum(result.refused for result in results)
+    if refused:
+        print(f"* the production procedure refused {refused} of {len(results)} draws, which keep trim code "
+              f"{model.MID_CODE}")
+    if not codes:
+        codes = [model.MID_CODE]
     print(f"* {len(results)} draws: trim codes {min(codes)} to {max(codes)}, "
           f"sndr {min(r.sndr for r in results):.2f} to {max(r.sndr for r in results):.2f} dB, "
           f"dnl {min(r.dnl for r in results):.3f} to {max(r.dnl for r in results):.3f} LSB")
     print(f"sndr_p10_db = {model.percentile([r.sndr for r in results], 10):.3f}")
     print(f"sndr_median_db = {model.percentile([r.sndr for r in results], 50):.3f}")
     print(f"dnl_p90_lsb = {model.percentile([r.dnl for r in results], 90):.4f}")
+    print(f"refused_draws = {refused}")
     print(f"trimmed_error_p90_lsb = {model.percentile([abs(r.boundary_error) for r in results], 90):.4f}")
 
 

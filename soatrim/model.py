@@ -20,6 +20,7 @@ SEGMENT = 64
 TRACKING_HIGH = (5,)
 TRIM_BITS = 7
 SEARCH_CODES = (48, 80)
+MID_CODE = 64
 
 FRAME = 1e-6
 PERIOD = FRAME / 13
@@ -364,19 +365,35 @@ class Result:
     dnl: float
     gain: float
     offset: float
+    refused: bool
 
 
-def run_draw(part, parameters, typical, folder):
-    """Trim at typical, hold the code here, fit, then convert the sine and the ramp."""
+def record_draw(part, parameters, typical, folder):
+    """Trim at typical, hold the code here, fit, then convert the sine and the ramp.
+
+    Returns the draw's Result and its fitted sine record, in ideal codes.
+    """
     rng = numpy.random.default_rng([SEED, part.index, 1])
-    found = production_trim(typical, part, folder, rng)
-    converter = Converter(parameters, part, found.code)
-    gain, offset = two_point_fit(converter, found.code, rng)
+    try:
+        code = production_trim(typical, part, folder, rng).code
+        refused = False
+    except trim.CodeFileError:
+        # the tester cannot trim this part, which then keeps its mid code
+        code = MID_CODE
+        refused = True
+    converter = Converter(parameters, part, code)
+    gain, offset = two_point_fit(converter, code, rng)
     volts, slopes = sine()
     codes = converter.convert(volts, slopes, rng)
     fitted = (codes - offset) / gain
-    return Result(index=part.index, trim_code=found.code, boundary_error=converter.boundary_error(),
-                  sndr=sndr(fitted, SINE_CYCLES), dnl=dnl(converter, gain), gain=gain, offset=offset)
+    result = Result(index=part.index, trim_code=code, boundary_error=converter.boundary_error(),
+                    sndr=sndr(fitted, SINE_CYCLES), dnl=dnl(converter, gain), gain=gain, offset=offset,
+                    refused=refused)
+    return result, fitted
+
+
+def run_draw(part, parameters, typical, folder):
+    return record_draw(part, parameters, typical, folder)[0]
 
 
 def run_draws(parameters, typical, folder, count=DRAWS):
@@ -409,7 +426,7 @@ def load_parameters(path):
 
 
 def save_results(results, path):
-    lines = ["draw trim_code boundary_error_lsb sndr_db dnl_lsb gain offset_lsb"]
-    lines += [f"{r.index} {r.trim_code} {r.boundary_error:.5f} {r.sndr:.4f} {r.dnl:.4f} {r.gain:.6f} {r.offset:.4f}"
-              for r in results]
+    lines = ["draw trim_code boundary_error_lsb sndr_db dnl_lsb gain offset_lsb refused"]
+    lines += [f"{r.index} {r.trim_code} {r.boundary_error:.5f} {r.sndr:.4f} {r.dnl:.4f} {r.gain:.6f} {r.offset:.4f} "
+              f"{int(r.refused)}" for r in results]
     Path(path).write_text("\n".join(lines) + "\n")

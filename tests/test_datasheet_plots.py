@@ -200,7 +200,7 @@ def test_a_garbled_ripple_table_is_refused(text, tmp_path):
 
 def result(index, sndr, trim_code=64):
     return model.Result(index=index, trim_code=trim_code, boundary_error=0.01, sndr=sndr, dnl=0.2, gain=1.0,
-                        offset=0.0)
+                        offset=0.0, refused=False)
 
 
 def test_p10_pick_is_the_nearest_rank_in_either_order():
@@ -226,15 +226,19 @@ def test_draws_file_is_read_as_written(tmp_path):
     assert [(item.index, item.trim_code, item.sndr) for item in back] == [(0, 63, 58.1234), (1, 70, 57.5)]
 
 
+HEAD = "draw trim_code boundary_error_lsb sndr_db dnl_lsb gain offset_lsb refused\n"
+
+
 @pytest.mark.parametrize("text", [
-    "draw trim_code boundary_error_lsb sndr_db dnl_lsb gain offset_lsb\n0 64 0.01 58.1 0.2 1.0\n",
-    "draw trim_code boundary_error_lsb sndr_db dnl_lsb gain offset_lsb\n0 64 0.01 58.1x 0.2 1.0 0.0\n",
-    "draw trim_code boundary_error_lsb sndr_db dnl_lsb gain offset_lsb\n0 64.5 0.01 58.1 0.2 1.0 0.0\n",
-    "draw trim_code boundary_error_lsb sndr_db dnl_lsb gain offset_lsb\n0 64 0.01 nan 0.2 1.0 0.0\n",
-    "draw trim_code boundary_error_lsb sndr_db dnl_lsb gain offset_lsb\n0 64 0.01 58.1 0.2 1.0 0.0\n"
-    "0 65 0.01 58.2 0.2 1.0 0.0\n",
-    "draw trim_code boundary_error_lsb sndr_db dnl_lsb gain offset_lsb\n",
-    "0 64 0.01 58.1 0.2 1.0 0.0\n",
+    HEAD + "0 64 0.01 58.1 0.2 1.0 0.0\n",
+    HEAD + "0 64 0.01 58.1x 0.2 1.0 0.0 0\n",
+    HEAD + "0 64.5 0.01 58.1 0.2 1.0 0.0 0\n",
+    HEAD + "0 64 0.01 nan 0.2 1.0 0.0 0\n",
+    HEAD + "0 64 0.01 58.1 0.2 1.0 0.0 2\n",
+    HEAD + "0 64 0.01 58.1 0.2 1.0 0.0 0\n0 65 0.01 58.2 0.2 1.0 0.0 0\n",
+    HEAD,
+    "0 64 0.01 58.1 0.2 1.0 0.0 0\n",
+    "draw trim_code boundary_error_lsb sndr_db dnl_lsb gain offset_lsb\n0 64 0.01 58.1 0.2 1.0 0.0\n",
 ])
 def test_a_garbled_draws_file_is_refused(text, tmp_path):
     (tmp_path / "draws.txt").write_text(text)

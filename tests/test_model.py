@@ -299,3 +299,12 @@ def test_a_damaged_parameter_file_is_refused(tmp_path, damage):
         model.load_parameters(path)
     with pytest.raises(ValueError):
         model.load_parameters(tmp_path / "missing.json")
+
+
+def test_a_part_that_the_procedure_refuses_keeps_its_mid_code(tmp_path):
+    # 60 cu too much on the LSB node moves each MSB transition by about 20 LSB, beyond the tester's inputs
+    far = ideal(node_cu=186.0)
+    result = model.run_draw(model.draw(0), far, far, tmp_path)
+    assert result.refused and result.trim_code == model.MID_CODE
+    assert result.sndr < 45
+    assert not model.run_draw(model.draw(0), ideal(), ideal(), tmp_path).refused

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 
 from soatrim import model  # noqa: E402
 
-COLUMNS = ["draw", "trim_code", "boundary_error_lsb", "sndr_db", "dnl_lsb", "gain", "offset_lsb"]
+COLUMNS = ["draw", "trim_code", "boundary_error_lsb", "sndr_db", "dnl_lsb", "gain", "offset_lsb", "refused"]
 # draws.txt prints SNDR to 4 decimals and DNL to 4
 SNDR_AGREEMENT_DB = 0.01
 DNL_AGREEMENT_LSB = 1e-4
@@ -30,8 +30,8 @@ def read_draws(path):
                 raise ValueError
             result = model.Result(index=int(words[0]), trim_code=int(words[1]), boundary_error=float(words[2]),
                                   sndr=float(words[3]), dnl=float(words[4]), gain=float(words[5]),
-                                  offset=float(words[6]))
-        except ValueError:
+                                  offset=float(words[6]), refused={"0": False, "1": True}[words[7]])
+        except (ValueError, KeyError):
             raise ValueError(f"{path}: unreadable line {line!r}") from None
         numbers = (result.boundary_error, result.sndr, result.dnl, result.gain, result.offset)
         if not all(math.isfinite(number) for number in numbers) or result.gain <= 0:
@@ -57,15 +57,9 @@ def replay(result, parameters, typical, folder):
     the fitted record, in ideal codes, with the fit of draws.txt. A record whose trim code or SNDR differs
     from the draw's is refused.
     """
-    part = model.draw(result.index)
-    rng = numpy.random.default_rng([model.SEED, part.index, 1])
-    found = model.production_trim(typical, part, folder, rng)
-    if found.code != result.trim_code:
-        raise ValueError(f"draw {result.index} trims to code {found.code} here, {result.trim_code} in its run")
-    converter = model.Converter(parameters, part, found.code)
-    model.two_point_fit(converter, found.code, rng)
-    volts, slopes = model.sine()
-    fitted = (converter.convert(volts, slopes, rng) - result.offset) / result.gain
+    again, fitted = model.record_draw(model.draw(result.index), parameters, typical, folder)
+    if again.trim_code != result.trim_code:
+        raise ValueError(f"draw {result.index} trims to code {again.trim_code} here, {result.trim_code} in its run")
     value = model.sndr(fitted, model.SINE_CYCLES)
     if abs(value - result.sndr) > SNDR_AGREEMENT_DB:
         raise ValueError(f"draw {result.index} gives {value:.4f} dB here, {result.sndr:.4f} dB in its run")
