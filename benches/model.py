@@ -52,7 +52,7 @@ def main():
 
     # comparator, sampler and supply coupling here
     noise = blocks.comparator_noise(folder, header)
-    noise_typical = noise if at_typical else blocks.comparator_noise(folder, typical)
+    noise_typical = noise if at_typical else blocks.comparator_noise(folder / "typical", typical)
     comparator = blocks.comparator_offsets(folder, header, draws=COMPARATOR_DRAWS)
     measured = blocks.sampler_tau(folder, header, TAU_INPUTS)
     tau = {plate: tuple(measured[name]) for plate, name in TAU_PLATES.items()}

@@ -186,10 +186,12 @@ print noise_uv
 
 
 def comparator_offsets(folder, header, common_modes=(0.5, 0.6, 0.7), draws=32, seed=7):
-    """Thresholds of the nominal comparator from strobes, and of draws mismatch draws from the held preamp.
+    """Thresholds of the nominal comparator and of draws mismatch draws, see Offsets.
 
-    A strobed threshold costs about a third of a CPU second a strobe for each comparator, so the draws,
-    which give only the spread, balance the preamp at its operating point instead (preamp_thresholds).
+    A strobed threshold costs about a third of a CPU second a strobe for each comparator, so only the
+    nominal comparator's threshold at the reference common mode is strobed. Its change with common mode,
+    and every draw, come from the preamp held at its operating point (preamp_thresholds), which leaves
+    out the latch's own offset and the decision's memory.
     """
     common_modes = [float(volts) for volts in common_modes]
     if not any(math.isclose(volts, REFERENCE_COMMON_MODE) for volts in common_modes):
@@ -204,9 +206,13 @@ def comparator_offsets(folder, header, common_modes=(0.5, 0.6, 0.7), draws=32, s
     drawn_header = folder / "mismatch_header.spice"
     drawn_header.write_text(with_mismatch(text, seed))
 
-    nominal = comparator_thresholds(folder, "comp_offset_nominal", nominal_header, 1, common_modes)[0]
+    strobed = comparator_thresholds(folder, "comp_offset_nominal", nominal_header, 1, [REFERENCE_COMMON_MODE])[0][0]
+    held = preamp_thresholds(folder, "comp_offset_held", nominal_header, 1, common_modes)[0]
     drawn = preamp_thresholds(folder, "comp_offset_draws", drawn_header, draws, common_modes)
 
+    # the held preamp's thresholds, moved to meet the strobed one at the reference common mode
+    reference = [math.isclose(volts, REFERENCE_COMMON_MODE) for volts in common_modes].index(True)
+    nominal = [value - held[reference] + strobed for value in held]
     return summary(common_modes, nominal, drawn, seed)
 
 
