@@ -1,0 +1,195 @@
+soatrim datasheet
+=================
+
+soatrim is a 10-bit successive-approximation ADC hard macro for sky130 that converts a core rail between 0 and 1.2 V at 1 MS/s. A pseudo-differential split MIM capacitor DAC samples the input on the bottom plates of its MSB segment, a dynamic comparator with a PMOS input pair decides, and a synchronous SAR controller walks the ten bits in thirteen periods of a 13 MHz clock. The LSB-segment node of the DAC carries a trimmable capacitor Cd2, set once at production test through the TRIM pins, which cancels the top-plate parasitic Cp3 that would otherwise bend the weight of the LSB segment. Offset and gain are removed by a two-point fit in the host, and nothing else is trimmed.
+
+The macro is built from four hand-written SPICE blocks (sar_sample, sar_dac, sar_comp and sar_drv in ``spice/``) and the SystemVerilog controller ``rtl/sar_ctrl.sv``. The DAC and the comparator are drawn in Magic from the kit's device generators, and the controller is placed and routed by the kit's OpenROAD flow.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - VIN
+     - input
+     - 0 to 1.2 V
+     - rail under measurement, sampled on the MSB-segment bottom plates
+   * - VREF
+     - supply
+     - 1.2 V
+     - reference for the plate drivers and the VCM divider
+   * - VDDA
+     - supply
+     - 1.62 to 1.98 V
+     - comparator and sampling gates
+   * - VDDD
+     - supply
+     - 1.62 to 1.98 V
+     - controller and its boundary cells
+   * - VSS
+     - ground
+     -
+     - common ground
+   * - CLK
+     - input
+     - VDDD
+     - 13 MHz, 50 % duty
+   * - RST_N
+     - input
+     - VDDD
+     - active low, asserted asynchronously, released on a falling clock edge
+   * - TRIM[6:0]
+     - input
+     - VDDD
+     - static Cd2 code, about 0.12 Cu (0.06 LSB) a code, mid code 64
+   * - DOUT[9:0]
+     - output
+     - VDDD
+     - result, straight binary, updated at fall 0 of every frame
+   * - EOC
+     - output
+     - VDDD
+     - one-period pulse at every DOUT update, whether or not the code changed
+
+Transfer function
+-----------------
+
+The MSB segment samples on 15 Cu, so the DAC's full scale is 16/15 of VREF, and the 32 Cu plate of the LSB segment sits at VREF while the input is tracked. One LSB is VREF/960 (1.25 mV), and an ideal converter gives code 32 at 0 V and code 992 at 1.2 V. The 40 mV left at each end holds the comparator's offset and the gain error, which the host removes with a two-point fit, code = gain x (VIN/LSB + 31.5) + offset, taken from two groups of eight inputs an eighth of an LSB apart near 5 % and 95 % of the range.
+
+Frame timing
+------------
+
+A frame lasts thirteen clock periods (1 us). The comparator decides on the rising edges of CLK while its strobe gate is open, and the controller captures each decision on the next falling edge, so the DAC settles during the low half period (38 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Action
+   * - fall 0
+     - DOUT takes the previous frame's result and EOC is asserted for one period. TS rises and resets the top plates and LSB nodes to VCM, the sampled plates' drivers release, the 32 Cu LSB plate goes to VREF and the other LSB plates to VSS.
+   * - rise 1
+     - SB rises, and the MSB bottom plates track VIN.
+   * - fall 2
+     - TS falls. This is the sampling instant.
+   * - rise 3
+     - SB falls.
+   * - fall 3
+     - The MSB trial (code 1000000000) is applied and the comparator's strobe gate opens (``cen``).
+   * - rise 4 to rise 13
+     - Decisions for bits 9 to 0.
+   * - fall 4 to fall 12
+     - Each decision is captured and the next trial set.
+
+The input is tracked for 1.5 periods (115 ns) with both switches closed. While RST_N is low the controller holds the tracking state (TS high, the sampling gates on, plate 5 at VREF and the other LSB plates at VSS), and DOUT and EOC stay low until the first frame after reset has been converted.
+
+Electrical characteristics
+--------------------------
+
+The limits are the specification's. Every figure below was made by ``signoff run signoff/soatrim.toml`` in the clean-clone CI run of commit @@CI_COMMIT@@, at the three locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. "Model" marks a figure of the Python model, whose parameters come from block simulations at the same corner.
+
+@@TABLE@@
+
+The noise of the clocked comparator is an estimate from .noise over the preamp's integration time, since ngspice has no periodic noise analysis. The model adds it to every decision as a random input of that rms value.
+
+The model
+---------
+
+``soatrim/model.py`` converts with the charge equations of the split array. The two top-plate nodes obey C_M V_M - Ca V_L = sum(C_pM V_p) and -Ca V_M + C_L V_L = sum(C_pL V_p), so each plate's weight on the MSB top node is w_p = (C_L C_pM + Ca C_pL) / (C_M C_L - Ca^2). The bench ``benches/model.py`` takes every parameter from block simulations of its own at the run's corner, through the corner's models and the extracted netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Source
+   * - Plate couplings to both nodes, the bridge, both node totals at every trim bit, VCM's decoupling and divider
+     - AC analysis (1 MHz, 1 kHz for the divider) of the extracted array with its drivers, every plate held low and each node driven in turn
+   * - Unit mismatch
+     - 256 separate units of the array's size in one run with the kit's mismatch model on and a fixed seed, giving the relative spread of one unit (@@UNIT_SIGMA@@ % at typical). Every unit of a draw scatters by that much, and each trim bit like units of its own capacitance.
+   * - Cp3
+     - contained in the LSB node's total, which holds everything on the node that is not a MIM unit
+   * - Tracking error
+     - sampler transient at 0, 0.3, 0.6, 0.9 and 1.2 V (the 8 Cu plate stands for the 4 Cu and 2 Cu plates), each plate sampling VIN - tau(VIN) dVIN/dt
+   * - kT/C
+     - kT over the MSB node's capacitance, on each top plate
+   * - Comparator noise
+     - .noise over the preamp integration time, added to every decision
+   * - Comparator offset and its common-mode dependence
+     - the nominal comparator's threshold from strobed ramps at 0.6 V; its slope against common mode and the spread of both over 32 mismatch draws from the preamp held at its operating point, which leaves out the latch's own offset
+   * - Common-mode kick
+     - each frame moves VCM by the MSB plates' capacitance times the input step over the decoupling, and the divider pulls it back between frames; the comparator's threshold follows through its common-mode slope
+   * - Supply coupling
+     - change of the comparator input at the MSB decision under the specification's ripple (50 mV peak to peak, 37 MHz, through 1 ohm) at nine delays over one ripple period, from the whole front end; every decision of a draw meets the ripple at its own phase, and each draw has its own delay
+
+Each of the 200 fixed-seed draws is trimmed by the production procedure itself on codes that the model converts at typical, holds that code at the run's corner, takes the two-point fit, and converts a coherent sine of 2039 cycles in 4096 samples (497.8 kHz) spanning 0 to 1.2 V. The DNL comes from a noise-free ramp of 64 inputs an LSB. A draw whose code files the procedure refuses keeps the mid code and is counted. The model's boundary weight error at the held code 67 is compared with the plate-step simulation of the extracted DAC (the one that dac_trim makes) at every corner, and the difference is the agreement row.
+
+Production trim
+---------------
+
+The Cd2 code is found once, at typical, 1.8 V and 27 C, and held at every other condition. The tester converts two code files, at trim codes 48 and 80, each of twelve DC inputs straddling every MSB-segment transition (six on each side, 1.19 LSB apart, their phases interleaved between transitions). ``python3 -m soatrim.trim pick FIRST SECOND --transition all`` reads both files, estimates the boundary weight error of each from the code step at every transition, and picks the code where the straight line through the two errors crosses zero, so a wrong sign or scale of the trim is found from the data. A code moves the boundary by about 0.06 LSB. The two-point fit follows at the chosen code.
+
+A code file is ASCII with one record a line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Content
+   * - 1
+     - ``soatrim-codes 1``
+   * - 2
+     - ``plan trim=CODE records=N``
+   * - 3
+     - ``plan inputs=V0,V1,...``, every input in volts with seven decimals, in the order converted
+   * - 4 to N+3
+     - ``INDEX VOLTS CODE``, the index counting from 0 and the input repeating the plan's
+   * - N+4
+     - ``end records=N crc32=XXXXXXXX``, the CRC-32 of lines 2 to N+3 joined by line ends
+
+The procedure refuses a file that is truncated, reordered, garbled or changed in one digit, and one whose codes lie more than 32 codes from every transition or fewer than three on either side of one.
+
+Power-up
+--------
+
+@@POWERUP@@
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Drawn by
+   * - sar_dac (P array and N replica)
+     - 24012 um2
+     - ``layout/sar_dac.tcl``, Magic with the kit's MIM generator
+   * - sar_comp
+     - 4057 um2
+     - ``layout/sar_comp.tcl``, Magic with the kit's device generators
+   * - sar_ctrl
+     - 77.1 um x 77.1 um (5944 um2), 242 cells of which 55 flip-flops
+     - the kit's OpenROAD flow (``benches/logic_flow.py``, ``flow/``)
+
+The DAC places the P array on the left and the N replica, mirrored, on the right, each a grid of 26 by 12 units at 4.8 um by 6.2 um inside a ring of dummies. The MSB row lies at the top edge, common-centroid about the centre column, with the bridge in the dummy row below it, and the LSB segment and Cd2 fill the rows below, with the trim bank beside them. The comparator's input pair is common-centroid, and its latch is mirrored about the pair. The sampling gates and the plate drivers are not drawn yet and are simulated from their schematics with estimated wire loads.
+
+.. figure:: sar_dac_layout.png
+
+   sar_dac, made by ``make layout-plot``.
+
+.. figure:: sar_comp_layout.png
+
+   sar_comp, made by ``make sar-comp-png``.
+
+Plots
+-----
+
+Every plot below is made by ``make datasheet-plots``, which runs its own benches through ``signoff sim`` at the stated corner with the DAC and comparator extracted (``signoff/datasheet/soatrim_datasheet.toml``) and reads nothing from a sign-off run.
+
+@@PLOTS@@
