@@ -41,8 +41,9 @@ def main():
 
     # unit mismatch from the kit's model: separate units drawn in one run with a fixed seed
     width, length = dac.unit_geometry(netlist)
-    log = spice.run(dac.unit_deck(MISMATCH_UNITS, width, length), folder, "units",
-                    spice.mismatch_header(folder, MISMATCH_SEED))
+    drawn = folder / "units_header.spice"
+    drawn.write_text(blocks.with_mismatch(header.read_text(), MISMATCH_SEED))
+    log = spice.run(dac.unit_deck(MISMATCH_UNITS, width, length), folder, "units", drawn)
     unit_mean, unit_sigma = dac.unit_spread(log, MISMATCH_UNITS)
 
     # array capacitances here and at typical

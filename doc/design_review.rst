@@ -16,17 +16,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Bottom-plate tracking lags the input by tau(VIN) times its slope. A gate whose time constant varies by 2.5 ns over the range gives HD2 near -54 dBc with a full-scale sine at 490 kHz.
      - blocks model_sndr
      - Sampling time constant 2 ns or less, varying by 0.5 ns or less over 0 to 1.2 V at every corner. Low-threshold transmission gates in sar_sample, widths scaled with each plate.
-     - sample_tau, rows ``sample_tau_max`` and ``sample_tau_spread`` at every corner (steps onto 0, 0.4, 0.8 and 1.2 V). The model's tracking term waits for the model (``soatrim:spec:model_sndr``, pending).
+     - sample_tau, rows ``sample_tau_max`` and ``sample_tau_spread`` at every corner (steps onto 0, 0.4, 0.8 and 1.2 V). The model bench measures tau at 0, 0.3, 0.6, 0.9 and 1.2 V at every corner, and each draw's sampled plates lag by tau(VIN) times the sine's slope (``model_sndr``).
    * - DR2
      - The noise budget mixed input-referred and top-node terms and set the comparator at -40 C. Referred to the input at fast_hot the plan gave 56.3 dB at the median draw.
      - blocks model_sndr
      - Budget restated at the input and at fast_hot, comparator target 150 uV at 125 C, total about 510 uV (58.4 dB).
-     - comp_noise at every corner (printed). The model that sums the budget is pending (``soatrim:spec:model_sndr``).
+     - comp_noise at every corner (printed). The model adds the comparator noise from .noise, kT/C on both top plates, unit mismatch, tracking, offsets and supply coupling at the run's corner (``model_sndr``, 10th percentile of 200 draws, every corner).
    * - DR3
      - Full scale equal to VREF leaves no room for comparator offset, so a full-scale sine clips and the ends of the rail read as one code.
      - blocks model_sndr and the range
      - No Cd1. The MSB segment samples on 15 Cu and the 32 Cu LSB plate sits at VREF while tracking, so 0 to 1.2 V maps to codes 32 to 992.
-     - adc_dc range inputs at 0 V and 1.2 V (``code_at_zero``, ``code_at_full``, ``range_residual_lsb``).
+     - adc_dc range inputs at 0 V and 1.2 V (``code_at_zero``, ``code_at_full``, ``range_residual_lsb``). Each model draw carries a comparator offset from the spread of 32 mismatch draws and converts a sine spanning 0 to 1.2 V (``model_sndr``).
    * - DR4
      - Cp3 is fixed in fF while Cu moves +18 % and -16 % with the cap corner, so a trim code held from typical leaves about 0.09 LSB for each Cu of non-MIM capacitance on the LSB node.
      - blocks dac_trimmed_error at fast_hot
@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The first EOC after reset published a code that was never converted, and a changed digit in a code file passed every file check.
      - degrades the production trim
      - DOUT and EOC held until the first complete frame after reset. The code file ends with a CRC-32 of its records.
-     - tests/test_trim.py (one changed digit, truncation, reordering); the logic reset test is pending (``soatrim:spec:logic_reset_unknown``).
+     - tests/test_trim.py (one changed digit, truncation, reordering), and the logic reset test (``logic_reset_unknown``).
    * - DR10
      - EOC was defined both as a code change and as a pulse every frame, so at a steady rail the first reading would never pulse again.
      - cosmetic
      - EOC pulses at every DOUT update.
-     - The logic bench, pending (``soatrim:spec:logic_bench_conversions``).
+     - The logic bench (``logic_bench_conversions``).
    * - S1
      - The ripple period is 27.0 ns, so four delays a quarter period apart place its edges at only two positions. An edge 5 ns before the sampling instant with a 2 ns decay reads 0.25 LSB where another delay reads up to 3 LSB.
      - degrades ripple_shift

@@ -189,15 +189,3 @@ def measured(log, names):
             raise SimulationError(f"{name} = {found[-1]} is not a number") from None
     return values
 
-
-def mismatch_header(folder, seed, name="mismatch_header.spice"):
-    """The run's corner header with the kit's mismatch switched on and a fixed seed."""
-    text = corner_header().read_text()
-    switch = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
-    if len(switch.findall(text)) != 1:
-        raise SimulationError("the corner header does not set MC_MM_SWITCH exactly once")
-    text = switch.sub(".param MC_MM_SWITCH=1", text)
-    text = re.sub(r"^\.option\s+seed\s*=.*$", "", text, flags=re.MULTILINE | re.IGNORECASE)
-    path = Path(folder) / name
-    path.write_text(f"{text.rstrip()}\n.option seed={int(seed)}\n")
-    return path
