@@ -44,7 +44,7 @@ def run_folder(runs, name, bench, corner):
 
 
 def save(figure, path):
-    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    figure.savefig(path, dpi=DPI, metadata={"Software": None}, pil_kwargs={"optimize": True})
     plt.close(figure)
     print(f"{path}: {Path(path).stat().st_size} bytes")
 
@@ -63,7 +63,7 @@ def linearity_plot(results, parameters, path):
     chosen = draws.pick(results, PERCENT)
     codes, dnl, inl = draws.linearity(chosen, parameters)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    upper.plot(codes, dnl, linewidth=0.6)
+    upper.vlines(codes, 0, dnl, linewidth=0.6)
     upper.set_ylabel("DNL (LSB)")
     lower.plot(codes, inl, linewidth=0.8)
     lower.set_ylabel("INL (LSB)")
@@ -83,6 +83,7 @@ def sndr_plot(results, parameters, typical, path):
     with tempfile.TemporaryDirectory() as folder:
         record = draws.replay(chosen, parameters, typical, folder)
     frequencies, levels = draws.spectrum(record)
+    replayed = model.sndr(record, model.SINE_CYCLES)
     values = [result.sndr for result in results]
 
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE, gridspec_kw={"width_ratios": [2, 3]})
@@ -104,7 +105,7 @@ def sndr_plot(results, parameters, typical, path):
         axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     save(figure, path)
-    return chosen, min(values), model.percentile(values, 50)
+    return chosen, replayed, min(values), model.percentile(values, 50)
 
 
 def boundary_plot(runs, path, held=dc.TYPICAL_TRIM_CODE):
@@ -189,10 +190,9 @@ def main(argv=None):
     chosen, worst_dnl, worst_inl = linearity_plot(results, parameters, out / "model_linearity.png")
     print(f"* p10 draw {chosen.index}, trim code {chosen.trim_code}: SNDR {chosen.sndr:.2f} dB, "
           f"largest DNL {worst_dnl:.3f} LSB, largest INL {worst_inl:.3f} LSB")
-    chosen, lowest, median = sndr_plot(results, parameters, typical, out / "model_sndr.png")
+    chosen, replayed, lowest, median = sndr_plot(results, parameters, typical, out / "model_sndr.png")
     print(f"* SNDR of {len(results)} draws: lowest {lowest:.2f} dB, median {median:.2f} dB, "
-          f"p10 {chosen.sndr:.2f} dB (draw {chosen.index}, record made again to within "
-          f"{draws.SNDR_AGREEMENT_DB} dB)")
+          f"p10 {chosen.sndr:.4f} dB (draw {chosen.index}), {replayed:.4f} dB from its record made again")
 
     line, steps, difference, inside = boundary_plot(runs, out / "dac_boundary_error.png")
     print("* plate steps " + " ".join(f"{code}:{value:+.3f}" for code, value in steps.items())
@@ -206,7 +206,7 @@ def main(argv=None):
                                       for value, time in pairs) for polarity, pairs in table.items()) + " mV:ns")
 
     delay, change = ripple_plot(runs, out / "ripple_delay.png")
-    print(f"* ripple: largest change {change * 1:+.3f} mV at {delay:.0f} ns")
+    print(f"* ripple: largest change {change:+.3f} mV at {delay:.0f} ns")
 
 
 if __name__ == "__main__":
