@@ -5,7 +5,6 @@ adc_power: average analog and reference current over four frames
 .include ../spice/sar_comp.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/sar_adc.spice
-.param vdd=1.8 vref=1.2
 .param period={1u/13}
 * reltol as in the converter benches, where decisions follow the residue to 0.2 mV
 .option klu reltol=3e-4

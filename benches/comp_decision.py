@@ -31,7 +31,6 @@ def circuit(text):
         raise ValueError("comp_delay.sp has no control section")
     kept = []
     cells = False
-    conditions = False
     for line in lines[1:starts[0]]:
         words = line.split()
         if words[:1] == [".include"] and "sky130_fd_sc_hd.spice" in line:
@@ -39,12 +38,13 @@ def circuit(text):
             cells = True
         elif words[:1] == [".include"] and words[1].startswith("../spice/"):
             continue
-        elif re.fullmatch(r"\.param\s+vdd=\S+\s+vref=\S+", line.strip()):
-            conditions = True
+        elif re.match(r"\.param\s+(vdd|vref)\s*=", line.strip()):
+            # the corner header sets both, and a later .param would override it
+            raise ValueError("comp_delay.sp sets vdd or vref itself")
         else:
             kept.append(line)
-    if not cells or not conditions:
-        raise ValueError("comp_delay.sp no longer has the standard-cell include and the vdd and vref line")
+    if not cells:
+        raise ValueError("comp_delay.sp no longer has the standard-cell include")
     for name in ("vinpos", "vinneg", "xcomp", "xdac", "vclk"):
         if not any(re.search(rf"^(\.param\s.*)?\b{name}\b", line) for line in kept):
             raise ValueError(f"comp_delay.sp no longer holds {name}")

@@ -1,6 +1,5 @@
 comp_delay: sar_comp decision time for 1 mV between the DAC top plates
 
-.param vdd=1.8 vref=1.2
 .param tc=76.923n
 .param vinpos={vref/2-1.4m} vinneg={vref/2+1.4m}
 

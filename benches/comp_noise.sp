@@ -4,7 +4,6 @@ comp_noise: sar_comp input noise over the preamp integration time
 * time T, then the preamp is held at the middle of its ramp and its input noise is integrated up to
 * 1/(2 T), the noise bandwidth of an integration that lasts T.
 
-.param vdd=1.8 vref=1.2
 .param tc=76.923n
 .param rhold=1e12 vhold=0.5
 

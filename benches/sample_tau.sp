@@ -2,7 +2,6 @@ sample_tau: tracking time constant of the sampling gates with their plates
 .include ../spice/sar_sample.spice
 .include ../spice/sar_drv.spice
 .include ../spice/sar_dac.spice
-.param vdd=1.8 vref=1.2
 .param step=5m hold=60n
 
 * supplies, with VDDA at its ripple trough

@@ -192,4 +192,22 @@ Plots
 
 Every plot below is made by ``make datasheet-plots``, which runs its own benches through ``signoff sim`` at the stated corner with the DAC and comparator extracted (``signoff/datasheet/soatrim_datasheet.toml``) and reads nothing from a sign-off run.
 
-@@PLOTS@@
+.. figure:: model_sndr.png
+
+   SNDR after trim of the model's 200 draws at typical, with the specification's 56 dB and the 10th percentile marked, beside the output spectrum of the 10th-percentile draw (4096 samples, 497.8 kHz). Model, parameters from the extracted DAC and comparator (run ``model``).
+
+.. figure:: model_linearity.png
+
+   DNL and INL after trim and fit of the 10th-percentile draw at typical, from a noise-free ramp of 64 inputs an LSB. The steps of INL fall at the MSB transitions, where each unit's mismatch lands, and the fine pattern of DNL comes from the ripple that each bit's decision meets at its own phase. Model (run ``model``).
+
+.. figure:: dac_boundary_error.png
+
+   Boundary weight error against trim code at typical: the plate-step simulation of the extracted DAC at nine codes, and the model's line for every code from the AC capacitances of the same extraction, with the specification's 0.25 LSB band and the held code 67 marked. Extracted layout (run ``dac_codes``).
+
+.. figure:: comp_decision.png
+
+   Decision time of the extracted comparator from the clock's rise to its output against the input between the top plates, after an opposite decision, at typical and at slow_cold, with the specification's 12 ns at slow_cold marked. Inputs of -0.1 and -0.2 mV are decided the wrong way after a high decision at both corners (marked x), which is the comparator's memory of about 0.2 mV. Every input from 0.5 mV up decides correctly (run ``comp_decision``).
+
+.. figure:: ripple_delay.png
+
+   Change of the comparator input at the MSB decision under the specification's ripple (50 mV peak to peak, 37 MHz, through 1 ohm on VDDA and VDDD) against the ripple's delay over one period, at typical, code 512. Whole front end on transistors, DAC and comparator extracted (run ``ripple_delay``).

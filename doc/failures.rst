@@ -138,3 +138,23 @@ Wrong decisions at slow_cold with chgtol=1e-13
 ----------------------------------------------
 
 The first clean-clone CI run with the gated strobe ran the converter decks at reltol=3e-4 and chgtol=1e-13, which had followed reltol=1e-4 within 4 uV at the decisions of a typical deck and had kept one threshold for 16 MSB decisions at each corner. Once the clock buffer followed the gate, adc_dc's held deck at slow_cold printed decision_overlap_mv = 0.745: bit 0 of one frame was cleared with the top plates 1.01 mV on the side that keeps it, and the held boundary step read +0.31 LSB. The same deck gave the codes of reltol=1e-4 exactly, with a gap of 0.08 mV between kept and cleared decisions, at reltol=3e-4 alone and with chgtol at 2e-14, 3e-14 and 5e-14. The loose charge tolerance had let the step control cross the latch's regeneration too coarsely. The decks now run at chgtol=3e-14, and the decision overlap of adc_dc is a project row (0.4 mV at every corner, and the same for adc_trim's decks at typical), so a tolerance that lets decisions stray fails the sign-off instead of only printing.
+
+Model off by 0.2 LSB without the LSB plates' direct coupling
+------------------------------------------------------------
+
+The first model of the array put each LSB plate on the LSB node alone. At typical its boundary weight error at trim code 64 read -0.227 LSB, where the plate-step simulation of the extracted DAC gives -0.030 LSB. Every LSB plate's step was larger than the model's by a nearly fixed amount, about 0.0005 of the 1 Cu plate's step, which pointed at a capacitance that does not scale with the plate: the extracted wiring couples each LSB bottom plate to the MSB top node by 9 to 16 aF, beside the bridge path that carries only 1/64 of the plate. The model now solves both nodes with every plate's coupling to each, and agrees with the plate steps to 0.012 to 0.021 LSB at the three corners (runs of ``signoff sim signoff/soatrim.toml model`` on 16ba475 and 5376a58).
+
+Production search refused draws with a comparator offset
+--------------------------------------------------------
+
+With a comparator offset of a few mV, the tester's inputs of the first model run no longer straddled every MSB transition, and the procedure refused the code files of some draws (2 codes below transition 576 and 10 above it). The procedure is right to refuse them. The model's tester now takes a two-point fit at the first search code and moves its inputs by the fitted offset before the search, as a tester must for a part whose offset is several LSB. A draw that the procedure still refuses keeps the mid code and is counted (``refused_draws``), so the bridge fault, which moves every transition by 31 LSB, ends as a missed SNDR and not as a crash.
+
+Strobed offsets too slow for the model bench
+--------------------------------------------
+
+The first comparator offset function found the thresholds of eight mismatch draws and the nominal comparator by strobed ramps at three common modes. It took 548 to 678 CPU seconds at each corner, about as much as the whole CI budget leaves for the model, because one strobe costs about a third of a CPU second for each comparator. The nominal threshold is now strobed at 0.6 V alone, and its change with common mode and the spread of 32 draws come from the preamp held at its operating point, in one deck with two operating points for each common mode (under 20 CPU seconds). The held preamp gives a spread of 2.96 mV against 3.67 mV from the strobed ramps of eight draws at typical, because it leaves out the latch's own offset and the decision's memory, and a common-mode slope spread of 0.04 mV/V against about 1 mV/V, which at the model's common-mode kick of about 22 mV moves a threshold by well under 0.1 LSB either way.
+
+Model DNL stretch missed
+------------------------
+
+The model's 90th-percentile DNL after trim is 0.81 to 0.86 LSB at the three corners, against the stretch goal of 0.5 LSB. The kit's mismatch gives one 3.2 um unit a spread of 0.15 %, so the 8 Cu plate scatters by about 0.27 LSB against the rest of the array, and the worst draws lose most of a code at the mid-scale transition. The trim sets the segment weight and cannot touch it. A start-up calibration of each MSB capacitor, which later work plans, or larger units would reduce it. The row stays listed in ``signoff/pending``.

@@ -105,7 +105,6 @@ def deck(inputs, trim_code, folder, name, ripple=None, table="codes.txt", probes
     return f"""
 .include {spice.STANDARD_CELLS}
 .include {top}
-.param vdd=1.8 vref=1.2
 .option {OPTIONS}
 
 * bench sources

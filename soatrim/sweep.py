@@ -129,7 +129,6 @@ def deck(first_input, trim_code, delays, wave=converter.Ripple):
     idle = pulse(0.0, 0.0, wave(0.0).frequency)
     return f"""
 .include {spice.STANDARD_CELLS}
-.param vdd=1.8 vref=1.2
 .option {OPTIONS}
 
 {front}

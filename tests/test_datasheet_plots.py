@@ -44,7 +44,9 @@ def test_circuit_keeps_the_testbench_without_its_cell_copies():
 def test_circuit_refuses_a_deck_without_its_expected_lines():
     text = (ROOT / "benches" / "comp_delay.sp").read_text()
     with pytest.raises(ValueError):
-        comp.circuit(text.replace(".param vdd=1.8 vref=1.2\n", ""))
+        comp.circuit(text.replace(".param tc=", ".param vdd=1.8 vref=1.2\n.param tc="))
+    with pytest.raises(ValueError):
+        comp.circuit(text.replace("sky130_fd_sc_hd.spice", "cells.spice"))
     with pytest.raises(ValueError):
         comp.circuit(text.replace(".control", "* control"))
 
