@@ -107,6 +107,27 @@ Cp3 is the LSB node at full trim code, found from the simulated weights, less it
 
 Every row holds at every crossed corner. unit_capacitor, a row at typical only, reads 20.2 fF with the low passives. The trimmed error is largest with the high passives, where the code held from typical meets the largest Cu.
 
+## Power-up
+
+`make powerup` simulates the start of the whole macro from zero supplies at typical, slow_cold and fast_hot. It is not part of CI. Each corner runs the command bench `benches/powerup.py` of `signoff/powerup/soatrim_powerup.toml` through `signoff sim`, and the three corners run side by side, one ngspice run each. The deck is `spice/sar_adc.spice` with the controller through d_cosim, the DAC and comparator extracted, and trim code 67. VDDA, VDDD and VREF ramp from 0 V to their corner values in 10 us, and VIN ramps with them to its DC level. No node is preset: the run starts from the operating point at zero supplies. RST_N is released 1.02 us after the supplies are up, and 96 frames follow. Each corner writes its table to `build/powerup/CORNER.md`, and `build/powerup/summary.md` sets the corners side by side.
+
+A node counts as settled once it stays within 1 LSB (1.25 mV) of VREF/2 at every time point up to the first sampling instant and at every later one (1 ns before TS falls), so after the release the times are resolved to one frame. A code counts as right if the last 8 frames of the same run gave it, which allows two adjacent codes for an input on a transition. The figures below are from `make powerup` on commit 1ff043f, with the DAC and comparator extracted.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| VCM, TOPP, TOPN and both LSB nodes within 1.25 mV of VREF/2, from supplies up | 49.3 us | 62.3 us (61.3 us at 1.16 V) | 39.3 us |
+| the same, from the release of RST_N | 48.3 us | 61.3 us (60.3 us at 1.16 V) | 38.3 us |
+| first right code, both inputs | frame 0 | frame 0 | frame 0 |
+| its EOC, from supplies up (from the release) | 2.23 us (1.21 us) | 2.23 us (1.21 us) | 2.23 us (1.21 us) |
+| VCM less VREF/2 when frame 0 samples, 0.6006 V and 1.1606 V | -270, -262 mV | -300, -291 mV | -237, -231 mV |
+| steady codes, 0.6006 V and 1.1606 V | 512, 960 | 512, 959 | 512, 960 or 961 |
+| VCM time constant, fitted over frames 0 to 10 | 9.4 us | 11.5 us | 7.7 us |
+| ngspice CPU, two runs of 107 us | 2981 s | 2921 s | 2952 s |
+
+VCM comes from a divider of 2.4 MOhm on VREF (0.6 MOhm at its tap). While the arrays track, the top plates and LSB nodes of both arrays hang on it beside its 8.1 pF decoupling, about 15 pF in all, which sets its time constant. Every code is nevertheless right from frame 0, although VCM is still 0.23 to 0.30 V low, because both arrays sample the same VCM and its error stays in common mode. At fast_hot the 1.1606 V input lies on the transition from 960 to 961. Frame 0 gives 960, frames 1 to 17 give 961 while VCM rises from 203 to 25 mV below VREF/2, and later frames alternate between the two. Once settled, VCM sits 0.3 to 0.5 mV above VREF/2 at the sampling instants.
+
+The controller's model does not follow VDDD during the ramp, so it holds the reset state from the start and its kit cells pass that state once VDDD is high enough. d_cosim needs an edge on RST_N to enter reset, so the bench pulses the pin for 0.1 ns at the start, which reaches no transistor. A 10 us ramp is faster than regulators usually soft-start, so VCM lags furthest when the supplies are up, and slower ramps give shorter times from supplies-up.
+
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command that must be installed on the machine (`signoff help`). It runs every bench of `signoff/soatrim.toml` at the typical, slow_cold and fast_hot corners and in short fixed-seed mismatch runs, and holds each figure to the locked rows of `signoff/soatrim.limits.toml`. `signoff/sar_dac.toml` and `signoff/sar_comp.toml` check the drawn blocks. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then every row, cell, layout and fault that is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints.
