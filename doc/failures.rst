@@ -158,3 +158,8 @@ Model DNL stretch missed
 ------------------------
 
 The model's 90th-percentile DNL after trim is 0.81 to 0.86 LSB at the three corners, against the stretch goal of 0.5 LSB. The kit's mismatch gives one 3.2 um unit a spread of 0.15 %, so the 8 Cu plate scatters by about 0.27 LSB against the rest of the array, and the worst draws lose most of a code at the mid-scale transition. The trim sets the segment weight and cannot touch it. A start-up calibration of each MSB capacitor, which later work plans, or larger units would reduce it. The row stays listed in ``signoff/pending``.
+
+Converter decks held at 1.8 V at every corner
+---------------------------------------------
+
+The converter decks of adc_trim, adc_dc and adc_ripple (``soatrim/converter.py``) and the ripple sweep (``soatrim/sweep.py``) set ``.param vdd=1.8 vref=1.2`` after the corner header, and the later definition won, so their slow_cold and fast_hot runs took the corner's process and temperature but 1.8 V on VDDA and VDDD (the source listing of each log shows 1.8). Every conversion figure at slow_cold and fast_hot up to commit 8d44304 was therefore made at 1.8 V. The plain decks (comp_delay, comp_noise, sample_tau) carried the same line but ran at the corner's supply in signoff's runs, as their logs show. The line is gone from every bench deck, which now take vdd and vref from the corner header alone, and the datasheet's comparator bench refuses a copy of comp_delay that sets either.

@@ -92,6 +92,16 @@ sar_comp (`layout/sar_comp.tcl`, 4057 um2) draws the core (input pair, latch, bu
 
 Cp3 is the LSB node at full trim code, found from the simulated weights, less its 133 MIM units, so it holds everything on the node that is not a MIM unit. Each unit also couples about 1.3 to 1.5 fF from its top-plate metal to its own bottom plate, which acts as part of the unit. The drawn comparator is slower and draws more current than its schematic, because its 441 fF of wiring is charged on every clock cycle, but both stay inside the specification's limits.
 
+## Model
+
+`soatrim/model.py` converts with the charge equations of the split array and carries unit mismatch, the bridge, Cp3 and Cd2 with its trim bank, the sampling gates' tracking lag tau(VIN), kT/C on both top plates, the comparator's offset, noise and common-mode slope, the common-mode kick that each frame's sampled charge gives VCM, the supply ripple that each decision meets, and quantisation. The bench `benches/model.py` takes every parameter from block simulations of its own at the run's corner through the corner header and the extracted netlists, and prints each beside the figures: AC capacitances of the extracted array with its drivers (every plate's coupling to both nodes, the bridge, both node totals at every trim bit, VCM's decoupling and divider), the spread of 256 separate units drawn in one run by the kit's mismatch model with a fixed seed, the comparator's noise from .noise, its threshold from strobed ramps and its mismatch spread from 32 held preamps, the sampler's time constants at five inputs, and the front end's ripple sweep at nine delays. The noise of the clocked comparator is an estimate from .noise. Each of 200 fixed-seed draws is trimmed by the production procedure on codes that the model converts at typical, holds that code at the run's corner, takes the two-point fit and converts a coherent 497.8 kHz sine from 0 to 1.2 V. The model's boundary weight error at the held code 67 is set against the plate-step simulation of the extracted DAC, as dac_trim makes it. `doc/datasheet.rst` gives the equations and the sources of each term.
+
+The planted circuit fault `tests/faults/bridge_one_unit.patch` draws the bridge as one unit in the schematic and the layout. The procedure then refuses every draw's code files, since each MSB transition moves by 31 LSB, and model_sndr falls to about 32 dB.
+
+## Controller
+
+`benches/logic_flow.py` takes `rtl/sar_ctrl.sv` through the kit's stock OpenROAD flow for sky130hd (`flow/config.mk`, constraints with their reasons in `flow/sar_ctrl.sdc`) at 13 MHz, with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty views as its corners and a hold margin of 0.1 ns. It then times the routed design once at each corner with only that corner's Liberty loaded and parasitics extracted with the kit's maximum or minimum rules, under a 5 % derate, and reports power at typical with switching activity from the first 100 frames of the Icarus logic bench. It runs on one core and stops after detailed routing.
+
 ## Crossed corners
 
 `make crossed` runs the shortest bench of each block at six corners that cross the locked ones, from `signoff/crossed/soatrim_crossed.toml`: ff at 1.62 V and 125 C, ss at 1.98 V and -40 C, the passives high with ff and low with ss, and both passive corners with tt. It is not part of CI. The figures below are from `signoff sim` runs of that configuration with the DAC and comparator extracted: sample_tau on commit 8ac8cf5, dac_trim on d9dec48 (the same DAC, drivers and trim procedure), and comp_delay on 8d44304, with the comparator's clock gated as in the top level.
