@@ -91,9 +91,236 @@ The input is tracked for 1.5 periods (115 ns) with both switches closed. While R
 Electrical characteristics
 --------------------------
 
-The limits are the specification's. Every figure below was made by ``signoff run signoff/soatrim.toml`` in the clean-clone CI run of commit @@CI_COMMIT@@, at the three locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. "Model" marks a figure of the Python model, whose parameters come from block simulations at the same corner.
+The limits are the specification's. Every figure below was made by ``signoff run signoff/soatrim.toml`` in the clean-clone CI run of commit b6527ee, at the three locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. "Model" marks a figure of the Python model, whose parameters come from block simulations at the same corner.
 
-@@TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 12 8
+
+   * - Characteristic
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - From
+     - Bench
+   * - Resolution
+     -
+     - 10 bits
+     -
+     -
+     -
+     -
+   * - Conversion rate, 13 MHz clock
+     -
+     - 1 MS/s
+     -
+     -
+     -
+     -
+   * - Residual after trim and fit, DC inputs across the range
+     - 1 LSB at typical, 1.5 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - extracted DAC and comparator
+     - adc_dc
+   * - Residual after trim and fit, eight inputs across the mid-scale boundary
+     - 1 LSB at typical, 1.5 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - extracted
+     - adc_dc
+   * - Boundary step with the held code 67 (whole converter)
+     -
+     - -0.118 LSB
+     - -0.110 LSB
+     - -0.333 LSB
+     - extracted
+     - adc_dc
+   * - Code at 0 V and at 1.2 V
+     -
+     - 32, 991
+     - 32, 990
+     - 32, 992
+     - extracted
+     - adc_dc
+   * - Boundary weight error after trim, DAC with its drivers, code found at typical
+     - 0.25 LSB
+     - 0.131 LSB
+     - 0.187 LSB
+     - 0.058 LSB
+     - extracted DAC
+     - dac_trim
+   * - The same, code found per mismatch draw (10 draws at typical)
+     - 0.25 LSB
+     - 0.024 to 0.132 LSB
+     -
+     -
+     - extracted DAC
+     - dac_trim
+   * - Boundary weight error before trim, mid code
+     -
+     - -0.030 LSB
+     - +0.032 LSB
+     - -0.108 LSB
+     - extracted DAC
+     - dac_trim
+   * - Unit capacitor Cu
+     - 20 fF at least
+     - 23.8 fF
+     -
+     -
+     - extracted DAC
+     - dac_trim
+   * - Trim reach below and above 63 Cu
+     - 4 Cu at least
+     - 7.64, 7.60 Cu
+     - 7.80, 7.52 Cu
+     - 7.44, 7.70 Cu
+     - extracted DAC
+     - dac_trim
+   * - Largest trim step
+     - 0.2 Cu
+     - 0.161 Cu
+     - 0.156 Cu
+     - 0.168 Cu
+     - extracted DAC
+     - dac_trim
+   * - Cp3, non-MIM capacitance on the LSB node
+     -
+     - 14.2 fF
+     - 14.5 fF
+     - 14.1 fF
+     - extracted DAC
+     - dac_trim
+   * - Comparator decision, 1 mV, after an opposite decision
+     - 12 ns at slow_cold
+     - 5.40 ns
+     - 9.80 ns
+     - 3.83 ns
+     - extracted comparator
+     - comp_delay
+   * - Comparator input noise (estimate from .noise)
+     -
+     - 59.2 uV
+     - 42.9 uV
+     - 79.4 uV
+     - extracted comparator
+     - comp_noise
+   * - Comparator offset, one sigma (32 held preamps)
+     -
+     - 2.96 mV
+     - 3.11 mV
+     - 2.82 mV
+     - extracted comparator
+     - model
+   * - Tracking time constant, largest over 0 to 1.2 V, and its spread
+     - 2 ns, 0.5 ns (project rows)
+     - 0.139, 0.052 ns
+     - 0.335, 0.249 ns
+     - 0.115, 0.028 ns
+     - schematic sampler, extracted DAC
+     - sample_tau
+   * - Mean code shift under 50 mV p-p 37 MHz ripple through 1 ohm
+     - 1 LSB (0.5 LSB stretch)
+     - 0.25 LSB
+     - 0.375 LSB
+     - 0.25 LSB
+     - extracted
+     - adc_ripple
+   * - The same over 4 mismatch draws at typical
+     - 1 LSB
+     - 0.25 to 0.5 LSB
+     -
+     -
+     - extracted
+     - adc_ripple
+   * - VCM less VREF/2 at sampling, steady input
+     - 5 mV (project row)
+     - 0.90 mV
+     - 0.73 mV
+     - 1.41 mV
+     - extracted
+     - adc_dc
+   * - VCM move after a large input step
+     -
+     - 21.1 mV
+     - 22.5 mV
+     - 19.8 mV
+     - extracted
+     - adc_dc
+   * - Analog and reference supply current at 1 MS/s
+     - 30 uA at typical
+     - 18.4 uA
+     -
+     -
+     - extracted
+     - adc_power
+   * - SNDR after trim, 497.8 kHz, 10th percentile of 200 draws
+     - 56 dB at least
+     - 58.80 dB
+     - 58.75 dB
+     - 58.22 dB
+     - model
+     - model
+   * - SNDR after trim, median of 200 draws
+     -
+     - 59.64 dB
+     - 59.57 dB
+     - 59.08 dB
+     - model
+     - model
+   * - DNL after trim, 90th percentile of 200 draws
+     - 0.5 LSB, stretch (missed)
+     - 0.81 LSB
+     - 0.86 LSB
+     - 0.80 LSB
+     - model
+     - model
+   * - Boundary weight error at code 67: model, extracted plate steps
+     -
+     - -0.188, -0.202 LSB
+     - -0.130, -0.143 LSB
+     - -0.256, -0.277 LSB
+     - model, extracted DAC
+     - model
+   * - Model against extracted DAC
+     - 0.1 LSB
+     - 0.014 LSB
+     - 0.012 LSB
+     - 0.021 LSB
+     - model, extracted DAC
+     - model
+   * - Controller setup slack, slow and fast Liberty, 5 % derate
+     - 0 ns at least
+     - 2.284, 4.391 ns
+     -
+     -
+     - routed
+     - logic_flow
+   * - Controller hold slack, slow and fast Liberty, 5 % derate
+     - 0 ns at least
+     - 0.117, 0.078 ns
+     -
+     -
+     - routed
+     - logic_flow
+   * - Controller routing violations
+     - 0
+     - 0
+     -
+     -
+     - routed
+     - logic_flow
+   * - Controller power at 13 MHz
+     -
+     - 57.4 uW
+     -
+     -
+     - routed, typical Liberty
+     - logic_flow
 
 The noise of the clocked comparator is an estimate from .noise over the preamp's integration time, since ngspice has no periodic noise analysis. The model adds it to every decision as a random input of that rms value.
 
@@ -110,7 +337,7 @@ The model
    * - Plate couplings to both nodes, the bridge, both node totals at every trim bit, VCM's decoupling and divider
      - AC analysis (1 MHz, 1 kHz for the divider) of the extracted array with its drivers, every plate held low and each node driven in turn
    * - Unit mismatch
-     - 256 separate units of the array's size in one run with the kit's mismatch model on and a fixed seed, giving the relative spread of one unit (@@UNIT_SIGMA@@ % at typical). Every unit of a draw scatters by that much, and each trim bit like units of its own capacitance.
+     - 256 separate units of the array's size in one run with the kit's mismatch model on and a fixed seed, giving the relative spread of one unit (0.148 % at typical). Every unit of a draw scatters by that much, and each trim bit like units of its own capacitance.
    * - Cp3
      - contained in the LSB node's total, which holds everything on the node that is not a MIM unit
    * - Tracking error
@@ -131,7 +358,7 @@ Each of the 200 fixed-seed draws is trimmed by the production procedure itself o
 Production trim
 ---------------
 
-The Cd2 code is found once, at typical, 1.8 V and 27 C, and held at every other condition. The tester converts two code files, at trim codes 48 and 80, each of twelve DC inputs straddling every MSB-segment transition (six on each side, 1.19 LSB apart, their phases interleaved between transitions). ``python3 -m soatrim.trim pick FIRST SECOND --transition all`` reads both files, estimates the boundary weight error of each from the code step at every transition, and picks the code where the straight line through the two errors crosses zero, so a wrong sign or scale of the trim is found from the data. A code moves the boundary by about 0.06 LSB. The two-point fit follows at the chosen code.
+The Cd2 code is found once, at typical, 1.8 V and 27 C, and held at every other condition. The tester converts two code files, at trim codes 48 and 80, each of twelve DC inputs straddling every MSB-segment transition (six on each side, 1.19 LSB apart, their phases interleaved between transitions). A part whose offset is more than a few LSB needs its inputs moved by that offset, which the model's tester takes from a two-point fit at code 48 before the search. ``python3 -m soatrim.trim pick FIRST SECOND --transition all`` reads both files, estimates the boundary weight error of each from the code step at every transition, and picks the code where the straight line through the two errors crosses zero, so a wrong sign or scale of the trim is found from the data. A code moves the boundary by about 0.06 LSB. The two-point fit follows at the chosen code.
 
 A code file is ASCII with one record a line:
 
@@ -156,7 +383,39 @@ The procedure refuses a file that is truncated, reordered, garbled or changed in
 Power-up
 --------
 
-@@POWERUP@@
+The macro needs no power-up sequence beyond holding RST_N low until the clock runs. Every code is right from the first frame after RST_N is released, while VCM and the top plates are still settling, because both arrays sample the same VCM and its error stays in common mode. VCM itself comes from a divider of 2.4 MOhm on VREF with 8.1 pF of decoupling, and with the arrays hanging on it while they track it needs tens of microseconds to come within 1 LSB of VREF/2.
+
+The figures below are from ``make powerup`` on commit 1ff043f (``benches/powerup.py`` through ``signoff sim`` at each corner, the DAC and comparator extracted, trim code 67). VDDA, VDDD and VREF ramp from 0 V in 10 us with VIN following, no node is preset, RST_N is released 1.02 us after the supplies are up, and 96 frames follow. A node counts as settled once it stays within 1.25 mV of VREF/2, and a code as right once it equals a code of the run's last eight frames.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - VCM, both top plates and both LSB nodes within 1.25 mV of VREF/2, from supplies up
+     - 49.3 us
+     - 62.3 us
+     - 39.3 us
+   * - the same, from the release of RST_N
+     - 48.3 us
+     - 61.3 us
+     - 38.3 us
+   * - first right code, at 0.6006 V and at 1.1606 V
+     - frame 0
+     - frame 0
+     - frame 0
+   * - its EOC, from supplies up
+     - 2.23 us
+     - 2.23 us
+     - 2.23 us
+   * - VCM less VREF/2 when frame 0 samples
+     - -270 mV
+     - -300 mV
+     - -237 mV
+
+A slower supply ramp shortens the settling time counted from supplies-up. An input that is present before the supplies come up was not simulated.
 
 Layout
 ------

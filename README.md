@@ -35,17 +35,17 @@ While RST_N is low, and until the first frame starts, the controller holds the t
 
 ## Results
 
-Every figure in this table was made by `signoff run signoff/soatrim.toml` inside `bash .ci/run` on a clean clone of commit 8d44304, on 8 cores. The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. Residuals are after the production trim (code 67, found by adc_trim at typical and held by adc_dc at every corner) and the two-point fit, at inputs placed on fitted code centres, so they read whole codes. The held-code boundary step beside them gives the fraction.
+Every figure in this table was made by `signoff run signoff/soatrim.toml` inside `bash .ci/run` on a clean clone of commit b6527ee, on 8 cores. The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. Model rows come from the Python model, whose parameters the model bench takes from block simulations of the extracted blocks at the same corner. Residuals are after the production trim (code 67, found by adc_trim at typical and held by adc_dc at every corner) and the two-point fit, at inputs placed on fitted code centres, so they read whole codes. The held-code boundary step beside them gives the fraction.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | conversion_typical, conversion (range residual) | 1 LSB typical, 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | adc_dc |
 | boundary_residual_typical, boundary_residual | 1 LSB typical, 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | adc_dc |
-| boundary step at the run's corner, code held (printed) | | -0.118 LSB | +0.026 LSB | -0.333 LSB | adc_dc |
+| boundary step at the run's corner, code held (printed) | | -0.118 LSB | -0.110 LSB | -0.333 LSB | adc_dc |
 | code at 0 V and 1.2 V (printed) | inside 0 to 1023 | 32, 991 | 32, 990 | 32, 992 | adc_dc |
-| vcm_error (project row) | 5 mV | 0.898 mV | 0.847 mV | 1.244 mV | adc_dc |
-| VCM after an input step above 2 LSB (printed) | | 21.1 mV | 22.6 mV | 19.6 mV | adc_dc |
-| decision_overlap (project row, negative for a gap) | 0.4 mV | -0.104 mV | -0.078 mV | -0.046 mV | adc_dc |
+| vcm_error (project row) | 5 mV | 0.898 mV | 0.727 mV | 1.411 mV | adc_dc |
+| VCM after an input step above 2 LSB (printed) | | 21.1 mV | 22.5 mV | 19.8 mV | adc_dc |
+| decision_overlap (project row, negative for a gap) | 0.4 mV | -0.104 mV | 0.130 mV | 0.090 mV | adc_dc |
 | trim_code_held, trim_decision_overlap (project rows) | 0 codes, 0.4 mV | 0, -0.043 mV | | | adc_trim |
 | dac_trimmed_error | 0.25 LSB | 0.131 LSB | 0.187 LSB | 0.0581 LSB | dac_trim |
 | dac_trimmed_error_mismatch (10 draws, code per draw) | 0.25 LSB | 0.024 to 0.132 LSB | | | dac_trim |
@@ -54,19 +54,26 @@ Every figure in this table was made by `signoff run signoff/soatrim.toml` inside
 | trim_reach_low | 4 Cu at least | 7.64 Cu | 7.8 Cu | 7.44 Cu | dac_trim |
 | trim_reach_high | 4 Cu at least | 7.6 Cu | 7.52 Cu | 7.7 Cu | dac_trim |
 | trim_step | 0.2 Cu | 0.161 Cu | 0.156 Cu | 0.168 Cu | dac_trim |
-| comparator_decision (typical and fast_hot printed) | 12 ns at slow_cold | 5.41 ns | 9.80 ns | 3.83 ns | comp_delay |
+| comparator_decision (typical and fast_hot printed) | 12 ns at slow_cold | 5.40 ns | 9.80 ns | 3.83 ns | comp_delay |
 | comp_wrong_decisions (project row) | 0 | 0 | 0 | 0 | comp_delay |
 | comp_noise (printed, from .noise) |  | 59.2 uV | 42.9 uV | 79.4 uV | comp_noise |
-| ripple_shift, ripple_shift_stretch | 1 LSB, 0.5 LSB stretch | 0.25 LSB | 0.5 LSB | 0.375 LSB | adc_ripple |
+| ripple_shift, ripple_shift_stretch | 1 LSB, 0.5 LSB stretch | 0.25 LSB | 0.375 LSB | 0.25 LSB | adc_ripple |
 | ripple_shift_mismatch (4 draws at typical) | 1 LSB | 0.375, 0.25, 0.5, 0.375 LSB | | | adc_ripple |
-| ripple_sweep (printed) |  | 0.433 mV | 0.719 mV | 0.236 mV | adc_ripple |
+| ripple_sweep (printed) |  | 0.433 mV | 0.708 mV | 0.231 mV | adc_ripple |
 | analog_current | 30 uA at typical | 18.4 uA |  |  | adc_power |
+| model_sndr (model, 10th percentile of 200 draws) | 56 dB at least | 58.80 dB | 58.75 dB | 58.22 dB | model |
+| model_agreement (model against the extracted plate steps at code 67) | 0.1 LSB | 0.014 LSB | 0.012 LSB | 0.021 LSB | model |
+| model_dnl_stretch (model, 90th percentile) | 0.5 LSB, stretch | 0.81 LSB | 0.86 LSB | 0.80 LSB | model |
 | sample_tau_max (project row) | 2 ns | 0.139 ns | 0.335 ns | 0.115 ns | sample_tau |
 | sample_tau_spread (project row) | 0.5 ns | 0.0524 ns | 0.249 ns | 0.0278 ns | sample_tau |
 | logic_bench_failures, logic_bench_conversions | 0, 1024 at least | 0, 2064 |  |  | logic_bench (Icarus) |
 | logic_reset_unknown | 0 | 0 |  |  | logic_reset (Icarus) |
+| logic setup slack, slow and fast, 5 % derate | 0 ns at least | 2.284 ns, 4.391 ns | | | logic_flow |
+| logic hold slack, slow and fast, 5 % derate | 0 ns at least | 0.117 ns, 0.078 ns | | | logic_flow |
+| logic_route_violations | 0 | 0 | | | logic_flow |
+| logic_power (printed, 13 MHz) | | 57.4 uW | | | logic_flow |
 
-The run ended SIGNOFF OPEN: every built row above was met, and the four faults were caught. The model rows (model_sndr, model_agreement and the stretch DNL row), the controller's OpenROAD flow rows and the circuit fault that waits for the model are not built yet and stand in `signoff/pending`. signoff/sar_dac.toml and signoff/sar_comp.toml ended SIGNOFF PASS in the same run. The trim code that dac_trim picks at typical is 62, where code 64 would leave 0.030 LSB, so the trimmed error at typical (0.131 LSB) is above the 0.06 LSB that the architecture budgets, though inside the specification's 0.25 LSB. The same DAC with the earlier plan of sixteen inputs a code picked 63 (0.074 LSB). With the comparator strobed ten times a frame instead of thirteen, the analog current fell from 23.4 uA (CI run of 8ac8cf5) to 18.4 uA.
+The run ended SIGNOFF PASS on all three configurations (signoff/soatrim.toml, signoff/sar_dac.toml and signoff/sar_comp.toml): every row was met, and the five faults of soatrim.toml and the layout fault of sar_dac.toml were caught. The model's DNL stretch row, which gates nothing, was missed and stays listed in `signoff/pending` (see `doc/failures.rst`). Up to commit 8d44304 the converter decks ran slow_cold and fast_hot at 1.8 V (see `doc/failures.rst`), so the adc_dc and adc_ripple figures above are the first made at the corners' own supplies. The trim code that dac_trim picks at typical is 62, where code 64 would leave 0.030 LSB, so the trimmed error at typical (0.131 LSB) is above the 0.06 LSB that the architecture budgets, though inside the specification's 0.25 LSB. With the comparator strobed ten times a frame instead of thirteen, the analog current fell from 23.4 uA (CI run of 8ac8cf5) to 18.4 uA.
 
 ## Drawn blocks
 
@@ -100,7 +107,7 @@ The planted circuit fault `tests/faults/bridge_one_unit.patch` draws the bridge 
 
 ## Controller
 
-`benches/logic_flow.py` takes `rtl/sar_ctrl.sv` through the kit's stock OpenROAD flow for sky130hd (`flow/config.mk`, constraints with their reasons in `flow/sar_ctrl.sdc`) at 13 MHz, with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty views as its corners and a hold margin of 0.1 ns. It then times the routed design once at each corner with only that corner's Liberty loaded and parasitics extracted with the kit's maximum or minimum rules, under a 5 % derate, and reports power at typical with switching activity from the first 100 frames of the Icarus logic bench. It runs on one core and stops after detailed routing.
+`benches/logic_flow.py` takes `rtl/sar_ctrl.sv` through the kit's stock OpenROAD flow for sky130hd (`flow/config.mk`, constraints with their reasons in `flow/sar_ctrl.sdc`) at 13 MHz, with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty views as its corners and a hold margin of 0.1 ns. It then times the routed design once at each corner with only that corner's Liberty loaded and parasitics extracted with the kit's maximum or minimum rules, under a 5 % derate, and reports power at typical with switching activity from the first 100 frames of the Icarus logic bench. It runs on one core and stops after detailed routing. The routed controller is 77.1 um by 77.1 um with 242 cells, 55 of them flip-flops.
 
 ## Crossed corners
 
@@ -178,7 +185,7 @@ The CPU seconds of one deck vary by up to a fifth with the state of this shared 
 
 chgtol=1e-13 passed this deck and the threshold decks below on the comparator clocked straight from the and2, and went into the first clean-clone CI run of the gated design. With the clock buffer after the gate, adc_dc's held deck at slow_cold then decided bits 1 mV the wrong way (see `doc/failures.rst`). That deck, run alone at slow_cold, gave the codes of reltol=1e-4 exactly, with a gap of 0.08 mV between kept and cleared decisions, at reltol=3e-4 and with chgtol at 2e-14, 3e-14 and 5e-14, and two codes off with 1e-13. chgtol=3e-14 keeps a factor of three from that failure, and adc_dc's decision overlap is now a project row at every corner.
 
-To show that decisions follow the residue, a deck of 16 inputs 1/16 LSB apart across the mid-scale transition was run at each corner at reltol=3e-4 and with chgtol=3e-14 (code 66, DAC and comparator extracted, the slow_cold deck moved by half an LSB to reach its threshold). Each pair gave the same codes and the same MSB threshold, and in every run one threshold separated all 160 decisions, kept from cleared, with a gap of 0.05 mV.
+To show that decisions follow the residue, a deck of 16 inputs 1/16 LSB apart across the mid-scale transition was run at each corner at reltol=3e-4 and with chgtol=3e-14 (code 66, DAC and comparator extracted, the slow_cold deck moved by half an LSB to reach its threshold). Like every converter deck up to commit 8d44304, these decks held VDDA and VDDD at 1.8 V at every corner. Each pair gave the same codes and the same MSB threshold, and in every run one threshold separated all 160 decisions, kept from cleared, with a gap of 0.05 mV.
 
 | Corner | MSB threshold, both settings |
 |---|---|
@@ -199,18 +206,20 @@ The iterations fall by 23 %. The CPU seconds of the two timings disagree by more
 
 ### Whole CI run
 
-The clean-clone `bash .ci/run` of commit 8d44304 (a copy of shared/ beside it, empty HOME, CI=true, 8 cores, nothing else running) took 28 min 22 s of wall time and 2.79 CPU-hours (user 165 min 29 s, system 2 min 11 s), inside the 30 minutes and 3 CPU-hours that CI aims at, though not by much. The same run of commit 8ac8cf5, whose circuits and benches 4d369db kept, had taken 4.2 CPU-hours and 51 min 48 s. `make test` (142 tests) and the three configurations run side by side, and the converter decks cost 14 to 16 CPU seconds a simulated microsecond with every core busy, against 21 to 23 before.
+The clean-clone `bash .ci/run` of commit b6527ee (a copy of shared/ beside it, empty HOME, CI=true, 8 cores, nothing else running) took 28 min 2 s of wall time and 2.81 CPU-hours (user 164 min 4 s, system 4 min 20 s), inside the 30 minutes and 3 CPU-hours that CI aims at, though not by much. The run of commit 8d44304, before the model and the controller's flow, had taken 2.79 CPU-hours. The model's runs with its fault, the flow and the larger test suite added about 18 CPU-minutes, estimated from the runs' wall times. Against that, a mismatch draw of dac_trim now skips the trim bank's runs, whose rows are judged at the corners only (34 to 105 s a draw against 74 to 128 s), and the converter runs took less CPU in this run than in that one (adc_ripple 645 to 728 s against 717 to 795 s), which is partly the machine, whose CPU seconds vary by up to a fifth. `make test` (334 tests, 304 s of wall time) and the three configurations run side by side.
 
-| Bench | Runs in CI | Simulated per run | CPU per run in CI | CPU in all |
-|---|---|---|---|---|
-| adc_ripple | 3 corners, 4 draws at typical | 50.4 us: one sweep deck of 29 cases (9.0 us, 78 to 111 s), 5 decks of 8 conversions | 717 to 795 s | 5272 s |
-| adc_dc | 3 corners | 45.4 us: held code (12 conversions), fit (2 decks of 8), test (2 of 8) | 640 to 690 s | 1981 s |
-| adc_trim | typical | 24.6 us: trim search (2 decks of 12 conversions) | 359 s | 359 s |
-| dac_trim | 3 corners, 10 draws, 3 for the trim_bits_reversed fault, 3 in signoff/sar_dac.toml | DAC and drivers only | about 90 s | about 1700 s |
-| others | adc_power, comp_delay, comp_noise and sample_tau at 3 corners, logic benches, the other faults, `make all`, `make test`, DRC, LVS and extraction | | | about 750 s |
+| Bench | Runs in CI | Wall time of each run in CI (one core) |
+|---|---|---|
+| adc_ripple | 3 corners, 4 draws at typical | 645 to 728 s |
+| adc_dc | 3 corners | 757 s |
+| adc_trim | typical | 269 s |
+| dac_trim | 3 corners, 10 draws, 3 for the trim_bits_reversed fault, 3 in signoff/sar_dac.toml | 192 to 210 s at a corner, 34 to 105 s a draw |
+| model | 3 corners, 3 for the bridge_one_unit fault | 156 to 171 s, of which about 75 s are the 200 draws in Python |
+| logic_flow | once | 104 s |
+| others | adc_power, comp_delay, comp_noise and sample_tau at 3 corners, logic benches, the other faults, `make all`, `make test`, DRC, LVS and extraction | |
 
-signoff starts the runs in the order of the specification's rows, so adc_ripple's last two draws wait for adc_dc's runs to finish and end the run about 25 minutes in. By its CPU time, a 2-core machine would need about 85 minutes for the same work (an estimate, not run).
+signoff starts the runs in the order of the specification's rows, so adc_trim, whose rows are the project's last, and adc_ripple's last draws end the run. By its CPU time, a 2-core machine would need about 85 minutes for the same work (an estimate, not run).
 
 ## Documents
 
-`doc/design_review.rst` holds the design review's findings with their fixes and the runs that cover them, and `doc/failures.rst` the design failures met on the way.
+`doc/datasheet.rst` is the macro's reference manual: pins, frame timing, electrical characteristics at each corner, the model, the production trim and its file format, power-up and layout. Its plots are made by `make datasheet-plots`, which runs its own benches (`signoff/datasheet/soatrim_datasheet.toml`) through `signoff sim` and takes about 14 CPU-minutes. `doc/design_review.rst` holds the design review's findings with their fixes and the runs that cover them, and `doc/failures.rst` the design failures met on the way.
