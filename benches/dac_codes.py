@@ -45,14 +45,9 @@ def write_table(line, steps, path):
 
 def read_table(path):
     """boundary.txt back into the model's line and the plate-step errors, each by trim code."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != COLUMNS:
-        raise ValueError(f"{path} does not start with its column names")
+    rows = spice.column_rows(path, COLUMNS)
     line, steps = {}, {}
-    for text in lines[1:]:
+    for text in rows:
         words = text.split()
         try:
             if len(words) != 3:

@@ -20,14 +20,9 @@ def write_table(changes, path):
 
 def read_table(path):
     """ripple.txt back into the change of TOPP - TOPN in mV by delay in ns, delays rising."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != COLUMNS:
-        raise ValueError(f"{path} does not start with its column names")
+    rows = spice.column_rows(path, COLUMNS)
     changes = {}
-    for text in lines[1:]:
+    for text in rows:
         try:
             delay, change = (float(word) for word in text.split())
         except ValueError:

@@ -189,3 +189,13 @@ def measured(log, names):
             raise SimulationError(f"{name} = {found[-1]} is not a number") from None
     return values
 
+
+def column_rows(path, columns):
+    """The lines after the header of a table that the project wrote, whose first line names its columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != list(columns):
+        raise ValueError(f"{path} does not start with its column names")
+    return lines[1:]

@@ -6,7 +6,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 
-from soatrim import model  # noqa: E402
+from soatrim import model, spice  # noqa: E402
 
 COLUMNS = ["draw", "trim_code", "boundary_error_lsb", "sndr_db", "dnl_lsb", "gain", "offset_lsb", "refused"]
 # draws.txt prints SNDR to 4 decimals and DNL to 4
@@ -16,14 +16,9 @@ DNL_AGREEMENT_LSB = 1e-4
 
 def read_draws(path):
     """draws.txt of a model run as model.Result entries, in file order."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != COLUMNS:
-        raise ValueError(f"{path} does not start with its column names")
+    rows = spice.column_rows(path, COLUMNS)
     results = []
-    for line in lines[1:]:
+    for line in rows:
         words = line.split()
         try:
             if len(words) != len(COLUMNS):
