@@ -142,7 +142,7 @@ The first clean-clone CI run with the gated strobe ran the converter decks at re
 Model off by 0.2 LSB without the LSB plates' direct coupling
 ------------------------------------------------------------
 
-The first model of the array put each LSB plate on the LSB node alone. At typical its boundary weight error at trim code 64 read -0.227 LSB, where the plate-step simulation of the extracted DAC gives -0.030 LSB. Every LSB plate's step was larger than the model's by a nearly fixed amount, about 0.0005 of the 1 Cu plate's step, which pointed at a capacitance that does not scale with the plate: the extracted wiring couples each LSB bottom plate to the MSB top node by 9 to 16 aF, beside the bridge path that carries only 1/64 of the plate. The model now solves both nodes with every plate's coupling to each, and agrees with the plate steps to 0.012 to 0.021 LSB at the three corners (runs of ``signoff sim signoff/soatrim.toml model`` on 16ba475 and 5376a58).
+The first model of the array put each LSB plate on the LSB node alone. At typical its boundary weight error at trim code 64 read -0.227 LSB, where the plate-step simulation of the extracted DAC gives -0.030 LSB. Every LSB plate's step was larger than the model's by a nearly fixed amount, about 0.0005 of the 1 Cu plate's step, which pointed at a capacitance that does not scale with the plate: the extracted wiring couples each LSB bottom plate to the MSB top node by 9 to 16 aF, beside the bridge path that carries only 1/64 of the plate. The model now solves both nodes with every plate's coupling to each, and agrees with the plate steps to 0.012 to 0.021 LSB at the three corners (CI run of b6527ee).
 
 Production search refused draws with a comparator offset
 --------------------------------------------------------
