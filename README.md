@@ -218,7 +218,7 @@ The clean-clone `bash .ci/run` of commit b6527ee (a copy of shared/ beside it, e
 | logic_flow | once | 104 s |
 | others | adc_power, comp_delay, comp_noise and sample_tau at 3 corners, logic benches, the other faults, `make all`, `make test`, DRC, LVS and extraction | |
 
-The same run of commit 9e4336e, which changes only how three datasheet scripts read their tables, passed as well but took 31 min 36 s and 3.16 CPU-hours (user 183 min 58 s, system 5 min 21 s), above both aims. Every bench took longer in that run by about the same share (the converter runs of adc_ripple 5736 s in all against 4866 s, adc_trim 392 s against 269 s), so the difference is the machine, whose CPU seconds vary by up to a fifth. The budget is therefore met in one run and missed in the other, and a margin of a tenth is not there.
+The same run of commit 9e4336e, which changes only how three datasheet scripts read their tables, passed with the same figures (values.csv compared) but took 31 min 36 s and 3.16 CPU-hours (user 183 min 58 s, system 5 min 21 s), above both aims. Every bench took longer in that run by about the same share (the converter runs of adc_ripple 5736 s in all against 4866 s, adc_trim 392 s against 269 s), so the difference is the machine, whose CPU seconds vary by up to a fifth. The budget is therefore met in one run and missed in the other, and a margin of a tenth is not there.
 
 signoff starts the runs in the order of the specification's rows, so adc_trim, whose rows are the project's last, and adc_ripple's last draws end the run. By its CPU time, a 2-core machine would need about 85 minutes for the same work (an estimate, not run).
 
