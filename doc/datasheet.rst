@@ -420,6 +420,8 @@ A slower supply ramp shortens the settling time counted from supplies-up. An inp
 Layout
 ------
 
+The areas are those of the CI run of b6527ee: the drawn blocks' GDS as signoff measures it, and the controller's die from its flow run.
+
 .. list-table::
    :header-rows: 1
 
@@ -449,7 +451,7 @@ The DAC places the P array on the left and the N replica, mirrored, on the right
 Plots
 -----
 
-Every plot below is made by ``make datasheet-plots``, which runs its own benches through ``signoff sim`` at the stated corner with the DAC and comparator extracted (``signoff/datasheet/soatrim_datasheet.toml``) and reads nothing from a sign-off run.
+Every plot below was made by ``make datasheet-plots`` on commit 91b8380, which runs its own benches through ``signoff sim`` at the stated corner with the DAC and comparator extracted (``signoff/datasheet/soatrim_datasheet.toml``) and reads nothing from a sign-off run.
 
 .. figure:: model_sndr.png
 

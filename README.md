@@ -103,11 +103,11 @@ Cp3 is the LSB node at full trim code, found from the simulated weights, less it
 
 `soatrim/model.py` converts with the charge equations of the split array and carries unit mismatch, the bridge, Cp3 and Cd2 with its trim bank, the sampling gates' tracking lag tau(VIN), kT/C on both top plates, the comparator's offset, noise and common-mode slope, the common-mode kick that each frame's sampled charge gives VCM, the supply ripple that each decision meets, and quantisation. The bench `benches/model.py` takes every parameter from block simulations of its own at the run's corner through the corner header and the extracted netlists, and prints each beside the figures: AC capacitances of the extracted array with its drivers (every plate's coupling to both nodes, the bridge, both node totals at every trim bit, VCM's decoupling and divider), the spread of 256 separate units drawn in one run by the kit's mismatch model with a fixed seed, the comparator's noise from .noise, its threshold from strobed ramps and its mismatch spread from 32 held preamps, the sampler's time constants at five inputs, and the front end's ripple sweep at nine delays. The noise of the clocked comparator is an estimate from .noise. Each of 200 fixed-seed draws is trimmed by the production procedure on codes that the model converts at typical, holds that code at the run's corner, takes the two-point fit and converts a coherent 497.8 kHz sine from 0 to 1.2 V. The model's boundary weight error at the held code 67 is set against the plate-step simulation of the extracted DAC, as dac_trim makes it. `doc/datasheet.rst` gives the equations and the sources of each term.
 
-The planted circuit fault `tests/faults/bridge_one_unit.patch` draws the bridge as one unit in the schematic and the layout. The procedure then refuses every draw's code files, since each MSB transition moves by 31 LSB, and model_sndr falls to about 32 dB.
+The planted circuit fault `tests/faults/bridge_one_unit.patch` draws the bridge as one unit in the schematic and the layout. The procedure then refuses every draw's code files, since each MSB transition moves by 31 LSB, and model_sndr falls to 31.6 dB at typical (model, extracted DAC, `signoff sim signoff/soatrim.toml model --corner typical` on a patched copy of commit 5376a58). CI catches it at every corner.
 
 ## Controller
 
-`benches/logic_flow.py` takes `rtl/sar_ctrl.sv` through the kit's stock OpenROAD flow for sky130hd (`flow/config.mk`, constraints with their reasons in `flow/sar_ctrl.sdc`) at 13 MHz, with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty views as its corners and a hold margin of 0.1 ns. It then times the routed design once at each corner with only that corner's Liberty loaded and parasitics extracted with the kit's maximum or minimum rules, under a 5 % derate, and reports power at typical with switching activity from the first 100 frames of the Icarus logic bench. It runs on one core and stops after detailed routing. The routed controller is 77.1 um by 77.1 um with 242 cells, 55 of them flip-flops.
+`benches/logic_flow.py` takes `rtl/sar_ctrl.sv` through the kit's stock OpenROAD flow for sky130hd (`flow/config.mk`, constraints with their reasons in `flow/sar_ctrl.sdc`) at 13 MHz, with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty views as its corners and a hold margin of 0.1 ns. It then times the routed design once at each corner with only that corner's Liberty loaded and parasitics extracted with the kit's maximum or minimum rules, under a 5 % derate, and reports power at typical with switching activity from the first 100 frames of the Icarus logic bench. It runs on one core and stops after detailed routing. In the CI run of b6527ee the routed controller is 77.1 um by 77.1 um with 242 cells, 55 of them flip-flops.
 
 ## Crossed corners
 
