@@ -14,7 +14,6 @@ def main():
     at_typical = spice.setting("SIGNOFF_CORNER") == "typical"
     header = spice.corner_header()
     typical = header if at_typical else spice.typical_header(folder)
-    bit_codes = [0] + [1 << bit for bit in range(dac.TRIM_BITS)]
 
     # weights at mid code here and the search codes at typical, one run at a time
     if at_typical:
@@ -38,7 +37,7 @@ def main():
         print(f"untrimmed_error_lsb = {dac.weight_error(full[dac.MID_CODE]['steps']):.4f}")
         print(f"trimmed_error_lsb = {abs(trimmed):.4f}")
         return
-    bits = dac.simulate(bit_codes, ["bits"], folder, "bits", header)
+    bits = dac.simulate(dac.bank_codes(), ["bits"], folder, "bits", header)
     pair = dac.simulate([dac.MID_CODE], ["pair"], folder, "pair", header)
 
     # trim bank from the bit codes
@@ -56,6 +55,9 @@ def main():
     ends = (0, dac.MID_CODE, (1 << dac.TRIM_BITS) - 1)
     errors = ", ".join(f"{dac.node_error(node[0] + dac.bank_capacitance(capacitances, code)):+.4f}" for code in ends)
     print(f"* error from the bank at trim codes {', '.join(map(str, ends))}: {errors} LSB")
+    carries = dac.carry_steps(node)
+    print("* measured carries, cu: " + ", ".join(f"{low} to {high} {value:.4f}" for (low, high), value in carries.items())
+          + f"; largest summed step {dac.largest_step(capacitances):.4f}")
     print(f"* lsb node at full trim code {at_full:.3f} cu beside the bridge, of which {units} are mim units")
     print(f"trim_code = {chosen.code}")
     print(f"unit_cap_ff = {pair[dac.MID_CODE]['cu'] * 1e15:.4f}")
@@ -63,7 +65,7 @@ def main():
     print(f"trimmed_error_lsb = {abs(trimmed):.4f}")
     print(f"trim_low_cu = {low:.4f}")
     print(f"trim_high_cu = {high:.4f}")
-    print(f"trim_step_cu = {dac.largest_step(capacitances):.4f}")
+    print(f"trim_step_cu = {dac.trim_step(capacitances, node):.4f}")
     print(f"cp3_cu = {at_full - units:.4f}")
     print(f"cp3_ff = {(at_full - units) * pair[dac.MID_CODE]['cu'] * 1e15:.3f}")
     if not at_typical:

@@ -12,6 +12,8 @@ LSB_ARRAY_CU = 63
 BRIDGE_CU = 2
 SEGMENT = 64
 TRIM_BITS = 7
+# codes on both sides of the bank's major carries, where the bits may not add as they do alone
+CARRIES = ((31, 32), (63, 64), (95, 96))
 # an untrimmed part sits at mid code, bit 6 alone
 MID_CODE = 64
 SEARCH_CODES = (48, 80)
@@ -136,6 +138,24 @@ def bit_capacitances(by_code):
     if missing:
         raise ValueError(f"no LSB-node capacitance at trim codes {missing}")
     return [by_code[1 << bit] - by_code[0] for bit in range(TRIM_BITS)]
+
+
+def bank_codes():
+    """Trim codes of the bits run: code 0, each bit alone and both sides of every major carry."""
+    return sorted({0, *(1 << bit for bit in range(TRIM_BITS)), *(code for pair in CARRIES for code in pair)})
+
+
+def carry_steps(by_code):
+    """Measured change of C_L across each major carry, from C_L at the codes on both sides, as a magnitude."""
+    missing = [code for pair in CARRIES for code in pair if code not in by_code]
+    if missing:
+        raise ValueError(f"no LSB-node capacitance at trim codes {missing}")
+    return {pair: abs(by_code[pair[1]] - by_code[pair[0]]) for pair in CARRIES}
+
+
+def trim_step(bits, by_code):
+    """Largest trim step: the steps summed from the bits alone and the carries measured as they are."""
+    return max(largest_step(bits), *carry_steps(by_code).values())
 
 
 def bank_capacitance(bits, code):

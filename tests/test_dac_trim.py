@@ -130,6 +130,61 @@ def test_reversed_bank_shows_as_large_steps():
     assert dac.largest_step(list(reversed(BINARY))) > 7
 
 
+def additive_node(bits, start=118.0):
+    """C_L at every code of the bits run for a bank whose bits add exactly."""
+    return {code: start + dac.bank_capacitance(bits, code) for code in dac.bank_codes()}
+
+
+def test_bits_run_holds_each_bit_and_both_sides_of_each_carry():
+    assert dac.bank_codes() == [0, 1, 2, 4, 8, 16, 31, 32, 63, 64, 95, 96]
+
+
+def test_measured_carries_of_an_additive_bank_equal_its_lsb():
+    node = additive_node(BINARY)
+    assert dac.carry_steps(node) == pytest.approx({(31, 32): 0.125, (63, 64): 0.125, (95, 96): 0.125})
+    assert dac.trim_step(BINARY, node) == pytest.approx(0.125)
+
+
+def test_trim_step_takes_a_measured_carry_above_the_summed_steps():
+    # the low bits add 0.085 cu less together than alone, so code 63 reads low
+    node = additive_node(BINARY)
+    node[63] -= 0.085
+    assert dac.carry_steps(node)[(63, 64)] == pytest.approx(0.21)
+    assert dac.trim_step(BINARY, node) == pytest.approx(0.21)
+    assert dac.largest_step(BINARY) == pytest.approx(0.125)
+
+
+@pytest.mark.parametrize("worst, other", [((31, 32), (95, 96)), ((95, 96), (31, 32))])
+def test_trim_step_takes_the_worst_carry_in_either_place(worst, other):
+    node = additive_node(BINARY)
+    node[worst[0]] -= 0.15
+    node[other[0]] -= 0.05
+    assert dac.trim_step(BINARY, node) == pytest.approx(0.275)
+
+
+def test_trim_step_keeps_the_summed_step_where_it_is_larger():
+    wide_top = BINARY[:6] + [8.3]
+    node = additive_node(BINARY)
+    assert dac.trim_step(wide_top, node) == pytest.approx(8.3 - 7.875)
+
+
+def test_a_falling_carry_counts_by_its_size():
+    node = additive_node(BINARY)
+    node[64] = node[63] - 0.3
+    assert dac.carry_steps(node)[(63, 64)] == pytest.approx(0.3)
+    assert dac.trim_step(BINARY, node) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("code", [31, 64, 96])
+def test_a_missing_carry_code_fails(code):
+    node = additive_node(BINARY)
+    del node[code]
+    with pytest.raises(ValueError):
+        dac.carry_steps(node)
+    with pytest.raises(ValueError):
+        dac.trim_step(BINARY, node)
+
+
 def test_bits_from_node_capacitance():
     node = {0: 118.0}
     node.update({1 << bit: 118.0 + value for bit, value in enumerate(BINARY)})
