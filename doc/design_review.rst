@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Bits drawn as single plates of different sizes lose their ratio at the cap corners through the MIM edge term, so the 63 to 64 carry is not monotonic at slow_cold.
      - blocks trim_step
      - Every trim bit made of identical trim units, each with its own identical switch.
-     - dac_trim ``trim_step_cu`` at every code and corner. In the drawn DAC each unit's series units share its bottom plate and its switch sits under that plate.
+     - dac_trim ``trim_step_cu`` at every corner, the largest of the steps summed from the bits and those measured across codes 31/32, 63/64 and 95/96. In the drawn bank every trim node has the same static lines under it.
    * - DR6
      - 37 MHz is exactly 37 periods of a 1 us frame, so every conversion meets the ripple at one phase, and the figure depends on a delay left to chance.
      - degrades ripple_shift

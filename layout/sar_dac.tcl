@@ -75,6 +75,9 @@ set spine_top 8
 # gate and VSS lines of the trim switches leave on met3 beside the ring
 set channel_gap 3.2
 set channel_pitch 0.9
+# every switch row carries this many met2 lines across the whole bank, its passing gate lines and VSS
+# dummies, so every trim node has the same static lines under it whatever bits share its row
+set pass_levels 5
 
 # capm centre to the generator's origin, the via2 landing in the bottom-plate extension, track slots
 set capm_offset 0.73
@@ -257,7 +260,7 @@ proc draw_array {side origin direction} {
     }
 
     # trim switches under the shared plates, one row of them above each row of series units
-    global channel_gap channel_pitch
+    global channel_gap channel_pitch pass_levels
     set ring_x [lindex $column_x end]
     set gates [expr {$side eq "p" ? {TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0} : {VDDA VSS VSS VSS VSS VSS VSS}}]
     set lines [expr {$side eq "p" ? {VSS TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0} : {VSS VDDA}}]
@@ -288,6 +291,8 @@ proc draw_array {side origin direction} {
                 lappend segments [list $gate $x $x]
             }
         }
+        set bank_start [expr {[lindex $found 0 0] - $direction * 2.1}]
+        if {[llength $segments] - 1 > $pass_levels} { error "row $r needs [expr {[llength $segments] - 1}] passing lines" }
         set level 0
         foreach segment $segments {
             lassign $segment gate first last
@@ -300,7 +305,7 @@ proc draw_array {side origin direction} {
                 rect m1 $last [expr {$row_y + 0.215}] $turn_x [expr {$row_y + 0.445}]
                 rect via1 [expr {$turn_x - 0.13}] [expr {$pass_y - 0.13}] [expr {$turn_x + 0.13}] [expr {$pass_y + 0.13}]
                 rect m2 [expr {$turn_x - 0.22}] [expr {$pass_y - 0.22}] [expr {$turn_x + 0.22}] [expr {$pass_y + 0.22}]
-                rect m2 $turn_x [expr {$pass_y - 0.07}] $line_x [expr {$pass_y + 0.07}]
+                rect m2 $bank_start [expr {$pass_y - 0.07}] $line_x [expr {$pass_y + 0.07}]
                 rect m2 [expr {$line_x - 0.22}] [expr {$pass_y - 0.22}] [expr {$line_x + 0.22}] [expr {$pass_y + 0.22}]
                 incr level
             } else {
@@ -312,6 +317,16 @@ proc draw_array {side origin direction} {
             }
             via2 $line_x $pass_y
             lappend reach($gate) $pass_y
+        }
+
+        # the free levels as VSS dummies out to the VSS line
+        set vss_x [expr {$ring_x + $direction * $channel_gap}]
+        for {} {$level < $pass_levels} {incr level} {
+            set pass_y [expr {$row_y + 1.0 + 0.6 * $level}]
+            rect m2 $bank_start [expr {$pass_y - 0.07}] $vss_x [expr {$pass_y + 0.07}]
+            rect m2 [expr {$vss_x - 0.22}] [expr {$pass_y - 0.22}] [expr {$vss_x + 0.22}] [expr {$pass_y + 0.22}]
+            via2 $vss_x $pass_y
+            lappend reach(VSS) $pass_y
         }
 
         # substrate tap under the switches, out to the VSS line

@@ -3,7 +3,7 @@ from .trim import CODE_OFFSET, LSB, VREF, ideal_code
 
 # code that the production search finds at typical, held at every corner by adc_dc
 # benches/adc_trim.py runs the search and prints how far its code lies from this one
-TYPICAL_TRIM_CODE = 67
+TYPICAL_TRIM_CODE = 66
 
 # eight inputs across the range, 0.8 V where the sampling gates are weakest
 RANGE_POINTS = [0.0, 0.15, 0.3, 0.45, 0.8, 0.95, 1.05, 1.2]

@@ -94,7 +94,7 @@ xcp1_2 lsbp BP1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcp0_1 lsbp BP0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * p cd2 fixed part
-* 37 cu put the best code at typical on 63 with the extracted cp3 of 0.60 cu (dac_trim, extracted, typical)
+* 37 cu put the best code at typical on 63 with the extracted cp3 of 0.61 cu (dac_trim, extracted, typical)
 xcpd_1 lsbp VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcpd_2 lsbp VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcpd_3 lsbp VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -140,6 +140,8 @@ xcpd_37 lsbp VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * shared with nothing else, and the unit's own switch sits under it
 * an open unit's node floats near ground and follows the lsb node at half its swing, so it dips
 * about 0.15 V below ground at most, too little for its junction to conduct
+* the gate lines that pass under other bits' nodes load them, so every switch row runs the same five
+* static met2 lines under every node (gate lines and vss dummies) and each bit loses the same share
 * bit 6
 xctp6_1 lsbp tp6_1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xcsp6_1 VSS tp6_1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
