@@ -91,7 +91,7 @@ The input is tracked for 1.5 periods (115 ns) with both switches closed. While R
 Electrical characteristics
 --------------------------
 
-The limits are the specification's. The figures below were made by ``signoff run signoff/soatrim.toml`` in the clean-clone CI run of commit b6527ee, except the DAC's trim rows, which come from the clean-clone CI run of commit acb39bc with the procedure that counts code T-1 on ramps, and the model's rows, which come from that run too, with the ripple sweep that resolves the spikes. Every figure is at one of the three locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. "Model" marks a figure of the Python model, whose parameters come from block simulations at the same corner.
+The limits are the specification's. The figures below were made by ``signoff run signoff/soatrim.toml`` in the clean-clone CI run of commit b6527ee, except the DAC's trim rows, which come from ``signoff sim signoff/soatrim.toml dac_trim`` at each corner on commit cbada13, and the model's rows, which come from the clean-clone CI run of commit acb39bc, with the ripple sweep that resolves the spikes. Every figure is at one of the three locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. "Model" marks a figure of the Python model, whose parameters come from block simulations at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -148,23 +148,23 @@ The limits are the specification's. The figures below were made by ``signoff run
      - adc_dc
    * - Boundary weight error after trim, DAC with its drivers, code found at typical
      - 0.25 LSB
-     - 0.029 LSB
-     - 0.032 LSB
-     - 0.108 LSB
+     - 0.010 LSB
+     - 0.057 LSB
+     - 0.096 LSB
      - extracted DAC
      - dac_trim
    * - The same, code found per mismatch draw (10 draws at typical)
      - 0.25 LSB
-     - 0.0008 to 0.064 LSB
+     - 0.0017 to 0.047 LSB
      -
      -
      - extracted DAC
      - dac_trim
    * - Boundary weight error before trim, mid code
      -
-     - -0.029 LSB
-     - +0.032 LSB
-     - -0.108 LSB
+     - -0.084 LSB
+     - -0.015 LSB
+     - -0.170 LSB
      - extracted DAC
      - dac_trim
    * - Unit capacitor Cu
@@ -176,23 +176,23 @@ The limits are the specification's. The figures below were made by ``signoff run
      - dac_trim
    * - Trim reach below and above 63 Cu
      - 4 Cu at least
-     - 7.64, 7.60 Cu
-     - 7.80, 7.52 Cu
-     - 7.44, 7.70 Cu
+     - 7.37, 7.61 Cu
+     - 7.57, 7.53 Cu
+     - 7.13, 7.71 Cu
      - extracted DAC
      - dac_trim
    * - Largest trim step
      - 0.2 Cu
+     - 0.166 Cu
      - 0.161 Cu
-     - 0.156 Cu
-     - 0.168 Cu
+     - 0.173 Cu
      - extracted DAC
      - dac_trim
    * - Cp3, non-MIM capacitance on the LSB node
      -
-     - 14.2 fF
      - 14.5 fF
-     - 14.1 fF
+     - 14.7 fF
+     - 14.3 fF
      - extracted DAC
      - dac_trim
    * - Comparator decision, 1 mV, after an opposite decision
@@ -360,7 +360,7 @@ Production trim
 
 The Cd2 code is found once, at typical, 1.8 V and 27 C, and held at every other condition. The tester converts two code files, at trim codes 48 and 80, each of twelve DC inputs straddling every MSB-segment transition (six on each side, 1.19 LSB apart, their phases interleaved between transitions). A part whose offset is more than a few LSB needs its inputs moved by that offset, which the model's tester takes from a two-point fit at code 48 before the search. ``python3 -m soatrim.trim pick FIRST SECOND --transition all`` reads both files, estimates the boundary weight error of each at every transition, and picks the code where the straight line through the two errors crosses zero, so a wrong sign or scale of the trim is found from the data. A code moves the boundary by about 0.06 LSB. The two-point fit follows at the chosen code.
 
-Where a code file also holds, at every transition, a ramp of 35 inputs 1/8 LSB apart from 2.75 LSB below the transition to 1.5 LSB above it (615 records with the reach inputs that lie farther out), the boundary weight error is 1 LSB less the mean width of code T-1 counted on the ramps. The transitions' inputs are offset from one another by fifteenths of a step, in an order that does not follow the codes, so the part's offset averages out. Where a ramp does not hold code T-1, or no input reads it, the error comes from a fit of two parallel lines to the codes around each transition, as for the twelve inputs at code 512 alone of the search on transistors (adc_trim). That fit reads about 0.09 LSB low on the drawn array, whose 1, 2 and 4 Cu plates carry wiring of their own and make the codes next to each transition 1.3 % wider than the segment's mean. The search on the extracted DAC's plate steps (dac_trim) uses the ramps and picks code 64, where the line fit picked 62.
+Where a code file also holds, at every transition, a ramp of 35 inputs 1/8 LSB apart from 2.75 LSB below the transition to 1.5 LSB above it (615 records with the reach inputs that lie farther out), the boundary weight error is 1 LSB less the mean width of code T-1 counted on the ramps. The transitions' inputs are offset from one another by fifteenths of a step, in an order that does not follow the codes, so the part's offset averages out. Where a ramp does not hold code T-1, or no input reads it, the error comes from a fit of two parallel lines to the codes around each transition, as for the twelve inputs at code 512 alone of the search on transistors (adc_trim). That fit reads about 0.09 LSB low on the drawn array, whose 1, 2 and 4 Cu plates carry wiring of their own and make the codes next to each transition 1.3 % wider than the segment's mean. The search on the extracted DAC's plate steps (dac_trim) uses the ramps and picks code 63.
 
 A code file is ASCII with one record a line:
 

@@ -35,7 +35,7 @@ While RST_N is low, and until the first frame starts, the controller holds the t
 
 ## Results
 
-The figures in this table come from three kinds of run. The dac_trim rows and the model's rows come from `signoff run signoff/soatrim.toml` inside the clean-clone `bash .ci/run` of commit acb39bc on 8 cores (see Whole CI run below), and the logic rows from `signoff sim` of logic_bench and logic_flow on commit 704f5a7, which acb39bc carries. Every other figure is that of the clean-clone CI run of commit b6527ee, whose benches and blocks this change leaves as they were apart from the 10 ns bound on the step (see Simulation cost), and the run of acb39bc read the same adc_dc boundary steps and adc_ripple sweeps at every corner. The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. Model rows come from the Python model, whose parameters the model bench takes from block simulations of the extracted blocks at the same corner. Residuals are after the production trim (code 67, found by adc_trim at typical and held by adc_dc at every corner) and the two-point fit, at inputs placed on fitted code centres, so they read whole codes. The held-code boundary step beside them gives the fraction.
+The figures in this table come from three kinds of run. The dac_trim rows come from `signoff sim signoff/soatrim.toml dac_trim` at each corner on commit cbada13 (see Drawn blocks), the model's rows from `signoff run signoff/soatrim.toml` inside the clean-clone `bash .ci/run` of commit acb39bc on 8 cores (see Whole CI run below), and the logic rows from `signoff sim` of logic_bench and logic_flow on commit 704f5a7, which acb39bc carries. Every other figure is that of the clean-clone CI run of commit b6527ee, whose benches and blocks this change leaves as they were apart from the 10 ns bound on the step (see Simulation cost), and the run of acb39bc read the same adc_dc boundary steps and adc_ripple sweeps at every corner. The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. Model rows come from the Python model, whose parameters the model bench takes from block simulations of the extracted blocks at the same corner. Residuals are after the production trim (code 67, found by adc_trim at typical and held by adc_dc at every corner) and the two-point fit, at inputs placed on fitted code centres, so they read whole codes. The held-code boundary step beside them gives the fraction.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -47,13 +47,13 @@ The figures in this table come from three kinds of run. The dac_trim rows and th
 | VCM after an input step above 2 LSB (printed) | | 21.1 mV | 22.5 mV | 19.8 mV | adc_dc |
 | decision_overlap (project row, negative for a gap) | 0.4 mV | -0.104 mV | 0.130 mV | 0.090 mV | adc_dc |
 | trim_code_held, trim_decision_overlap (project rows) | 0 codes, 0.4 mV | 0, -0.043 mV | | | adc_trim |
-| dac_trimmed_error | 0.25 LSB | 0.0294 LSB | 0.0324 LSB | 0.108 LSB | dac_trim |
-| dac_trimmed_error_mismatch (10 draws, code per draw) | 0.25 LSB | 0.0008 to 0.064 LSB | | | dac_trim |
-| dac_untrimmed_error (printed, mid code 64) |  | -0.0294 LSB | 0.0324 LSB | -0.108 LSB | dac_trim |
+| dac_trimmed_error | 0.25 LSB | 0.0104 LSB | 0.0569 LSB | 0.0955 LSB | dac_trim |
+| dac_trimmed_error_mismatch (10 draws, code per draw) | 0.25 LSB | 0.0017 to 0.047 LSB | | | dac_trim |
+| dac_untrimmed_error (printed, mid code 64) |  | -0.0835 LSB | -0.0147 LSB | -0.170 LSB | dac_trim |
 | unit_capacitor | 20 fF at least, typical | 23.7 fF |  |  | dac_trim |
-| trim_reach_low | 4 Cu at least | 7.64 Cu | 7.80 Cu | 7.44 Cu | dac_trim |
-| trim_reach_high | 4 Cu at least | 7.60 Cu | 7.52 Cu | 7.70 Cu | dac_trim |
-| trim_step | 0.2 Cu | 0.161 Cu | 0.156 Cu | 0.168 Cu | dac_trim |
+| trim_reach_low | 4 Cu at least | 7.37 Cu | 7.57 Cu | 7.13 Cu | dac_trim |
+| trim_reach_high | 4 Cu at least | 7.61 Cu | 7.53 Cu | 7.71 Cu | dac_trim |
+| trim_step (largest of the summed bit steps and the measured carries) | 0.2 Cu | 0.166 Cu | 0.161 Cu | 0.173 Cu | dac_trim |
 | comparator_decision (typical and fast_hot printed) | 12 ns at slow_cold | 5.40 ns | 9.80 ns | 3.83 ns | comp_delay |
 | comp_wrong_decisions (project row) | 0 | 0 | 0 | 0 | comp_delay |
 | comp_noise (printed, from .noise) |  | 59.2 uV | 42.9 uV | 79.4 uV | comp_noise |
@@ -75,25 +75,25 @@ The figures in this table come from three kinds of run. The dac_trim rows and th
 | logic_route_violations | 0 | 0 | | | logic_flow |
 | logic_power (printed, 13 MHz) | | 139.8 uW | | | logic_flow |
 
-The run of b6527ee ended SIGNOFF PASS on all three configurations. The model's DNL stretch row, which gates nothing, and the project row model_cal_dnl of the start-up calibration were missed and stay listed in `signoff/pending` (see `doc/failures.rst`). The production procedure now counts code T-1 on a ramp of inputs 1/8 LSB apart at every MSB transition, so dac_trim, which builds its tester's codes from the extracted DAC's plate steps, picks code 64 at typical and leaves 0.029 LSB where the line fit had picked 62 and left 0.131 LSB. The search on transistors (adc_trim) keeps its twelve inputs at code 512 and the line fit, and still finds the held code 67. The model's ripple now comes from a sweep that resolves the spikes, which lowered the production model's SNDR and raised its DNL (see the failure note on the model's ripple sweep).
+The run of b6527ee ended SIGNOFF PASS on all three configurations. The model's DNL stretch row, which gates nothing, and the project row model_cal_dnl of the start-up calibration were missed and stay listed in `signoff/pending` (see `doc/failures.rst`). The production procedure now counts code T-1 on a ramp of inputs 1/8 LSB apart at every MSB transition, so dac_trim, which builds its tester's codes from the extracted DAC's plate steps, picks code 63 at typical and leaves 0.010 LSB on the drawn array. The search on transistors (adc_trim) keeps its twelve inputs at code 512 and the line fit, and still finds the held code 67. The model's ripple now comes from a sweep that resolves the spikes, which lowered the production model's SNDR and raised its DNL (see the failure note on the model's ripple sweep).
 
 ## Drawn blocks
 
 The DAC and the comparator are drawn by Magic Tcl scripts from the kit's device generators, and `make` writes their GDS under `build/gds`. Each has a configuration of kind analog with DRC, LVS and one row of its own, and `signoff/soatrim.toml` simulates both from their extractions. The pictures are made by `make layout-plot` (`doc/sar_dac_layout.png`) and `make sar-comp-png` (`doc/sar_comp_layout.png`).
 
-sar_dac (`layout/sar_dac.tcl`, 24012 um2) places the P array on the left and the N replica, mirrored, on the right, each a grid of 26 by 12 units at 4.8 um by 6.2 um inside a ring of dummies. The MSB row lies at the top edge, common-centroid about the centre column, with a row of dummies below it that holds the bridge, so no bottom-plate track runs under or beside the MSB node. The LSB segment and Cd2's fixed part fill the rows below, point-symmetric about their own centre on the same column, and the trim bank lies beside them. Top plates run on metal 4 along the rows, the LSB node joins them down one gap between the LSB block and the trim bank, and bottom plates reach their buses on metal 2 tracks under the units. Each trim unit shares its bottom plate with its series units and nothing else, and its own switch sits under that plate, so every bit stays binary with its junctions. A planted fault (`tests/faults/dac_lsb_unit_wrong_bus.patch`) connects one LSB unit to the neighbouring bus and is caught by LVS.
+sar_dac (`layout/sar_dac.tcl`, 24012 um2) places the P array on the left and the N replica, mirrored, on the right, each a grid of 26 by 12 units at 4.8 um by 6.2 um inside a ring of dummies. The MSB row lies at the top edge, common-centroid about the centre column, with a row of dummies below it that holds the bridge, so no bottom-plate track runs under or beside the MSB node. The LSB segment and Cd2's fixed part fill the rows below, point-symmetric about their own centre on the same column, and the trim bank lies beside them. Top plates run on metal 4 along the rows, the LSB node joins them down one gap between the LSB block and the trim bank, and bottom plates reach their buses on metal 2 tracks under the units. Each trim unit shares its bottom plate with its series units and nothing else, and its own switch sits under that plate, so every bit stays binary with its junctions. Every row of trim switches carries the same five metal 2 lines across the whole bank, its gate lines out to the channel and VSS dummies, so every trim node has the same static lines under it and each bit loses the same share of its capacitance to them. A planted fault (`tests/faults/dac_lsb_unit_wrong_bus.patch`) connects one LSB unit to the neighbouring bus and is caught by LVS.
 
 sar_comp (`layout/sar_comp.tcl`, 4057 um2) draws the core (input pair, latch, buffers and equalizer) in its own row pair with the two integration capacitors directly below, and the preamp and latch logic in a second row pair below them, so the two share no routing channel. The input pair is common-centroid (ABBA BAAB), the latch and its loads are mirrored about the pair, and the pairs dp/dn, lp/ln, ap/an and INP/INN each run on two tracks of the same span between supply shields.
 
 | Figure | Limit | Schematic | Extracted | Runs |
 |---|---|---|---|---|
-| dac_trimmed_error, code found at typical and held (typical, slow_cold, fast_hot) | 0.25 LSB | 0.006, 0.056, 0.090 LSB | 0.029, 0.032, 0.108 LSB | CI run of d0937b2 (schematic), CI run above (extracted) |
-| dac_trimmed_error_mismatch, 10 draws at typical | 0.25 LSB | 0.003 to 0.049 LSB | 0.0008 to 0.064 LSB | same |
-| dac_untrimmed_error at mid code 64 (printed) | | -0.006, 0.056, -0.090 LSB | -0.029, 0.032, -0.108 LSB | same |
-| held-code drift at slow_cold, fast_hot (printed) | | +0.062, -0.083 LSB | +0.062, -0.079 LSB | same |
-| Cp3, non-MIM capacitance on the LSB node (typical, slow_cold, fast_hot) | 1 Cu (architecture budget) | 0.7 Cu estimated | 14.2, 14.4, 14.1 fF (0.60, 0.52, 0.70 Cu) | CI run above |
-| unit_capacitor at typical | 20 fF at least | 22.45 fF | 23.74 fF | same as dac_trimmed_error |
-| trim_step, worst corner | 0.2 Cu | 0.124 Cu | 0.168 Cu (fast_hot) | same |
+| dac_trimmed_error, code found at typical and held (typical, slow_cold, fast_hot) | 0.25 LSB | 0.006, 0.056, 0.090 LSB | 0.010, 0.057, 0.096 LSB | CI run of d0937b2 (schematic), `signoff sim signoff/soatrim.toml dac_trim` at each corner on commit cbada13 (extracted) |
+| dac_trimmed_error_mismatch, 10 draws at typical | 0.25 LSB | 0.003 to 0.049 LSB | 0.0017 to 0.047 LSB | same |
+| dac_untrimmed_error at mid code 64 (printed) | | -0.006, 0.056, -0.090 LSB | -0.084, -0.015, -0.170 LSB | same |
+| held-code drift at slow_cold, fast_hot (printed) | | +0.062, -0.083 LSB | +0.067, -0.085 LSB | same |
+| Cp3, non-MIM capacitance on the LSB node (typical, slow_cold, fast_hot) | 1 Cu (architecture budget) | 0.7 Cu estimated | 14.5, 14.7, 14.3 fF (0.61, 0.53, 0.71 Cu) | same as dac_trimmed_error (extracted) |
+| unit_capacitor at typical | 20 fF at least | 22.45 fF | 23.75 fF | same as dac_trimmed_error |
+| trim_step, worst corner | 0.2 Cu | 0.124 Cu (bits summed) | 0.173 Cu (fast_hot, code 31 to 32) | same |
 | comparator_decision, 1 mV (typical, slow_cold, fast_hot) | 12 ns at slow_cold | 2.36, 4.91, 1.52 ns | 5.41, 9.80, 3.83 ns | `signoff sim signoff/soatrim.toml comp_delay --schematic` on b50d9ef (comparator schematic without wire loads), CI run above |
 | comp_wrong_decisions (typical, slow_cold, fast_hot) | 0 | 0, 0, 0 | 0, 0, 0 | same |
 | comp_noise, from .noise (typical, fast_hot) | printed | 82.6, 120.7 uV | 59.2, 79.4 uV | same |
@@ -157,18 +157,18 @@ The model figures come from the clean-clone CI run of commit acb39bc (the same a
 
 ## Crossed corners
 
-`make crossed` runs the shortest bench of each block at six corners that cross the locked ones, from `signoff/crossed/soatrim_crossed.toml`: ff at 1.62 V and 125 C, ss at 1.98 V and -40 C, the passives high with ff and low with ss, and both passive corners with tt. It is not part of CI. The figures below are from `signoff sim` runs of that configuration with the DAC and comparator extracted: sample_tau on commit 8ac8cf5, dac_trim on d9dec48 (the same DAC, drivers and trim procedure), and comp_delay on 8d44304, with the comparator's clock gated as in the top level.
+`make crossed` runs the shortest bench of each block at six corners that cross the locked ones, from `signoff/crossed/soatrim_crossed.toml`: ff at 1.62 V and 125 C, ss at 1.98 V and -40 C, the passives high with ff and low with ss, and both passive corners with tt. It is not part of CI. The figures below are from `signoff sim` runs of that configuration with the DAC and comparator extracted: sample_tau on commit 8ac8cf5, dac_trim on commit cbada13, and comp_delay on 8d44304, with the comparator's clock gated as in the top level.
 
 | Corner | sample_tau max, spread | comp_delay decision, wrong decisions | dac_trim trimmed error, held-code drift | trim step |
 |---|---|---|---|---|
-| ff, 1.62 V, 125 C, passives low | 0.126, 0.039 ns | 5.50 ns, 0 | 0.058, -0.073 LSB | 0.168 Cu |
-| ss, 1.98 V, -40 C, passives high | 0.166, 0.079 ns | 5.24 ns, 0 | 0.188, +0.057 LSB | 0.156 Cu |
-| ff, 1.98 V, 125 C, passives high | 0.122, 0.033 ns | 4.02 ns, 0 | 0.191, +0.060 LSB | 0.157 Cu |
-| ss, 1.62 V, -40 C, passives low | 0.312, 0.228 ns | 9.18 ns, 0 | 0.054, -0.077 LSB | 0.167 Cu |
-| tt, 1.8 V, 27 C, passives high | 0.145, 0.057 ns | 5.57 ns, 0 | 0.191, +0.060 LSB | 0.156 Cu |
-| tt, 1.8 V, 27 C, passives low | 0.134, 0.048 ns | 5.24 ns, 0 | 0.058, -0.073 LSB | 0.168 Cu |
+| ff, 1.62 V, 125 C, passives low | 0.126, 0.039 ns | 5.50 ns, 0 | 0.095, -0.085 LSB | 0.173 Cu |
+| ss, 1.98 V, -40 C, passives high | 0.166, 0.079 ns | 5.24 ns, 0 | 0.058, +0.069 LSB | 0.161 Cu |
+| ff, 1.98 V, 125 C, passives high | 0.122, 0.033 ns | 4.02 ns, 0 | 0.059, +0.069 LSB | 0.161 Cu |
+| ss, 1.62 V, -40 C, passives low | 0.312, 0.228 ns | 9.18 ns, 0 | 0.099, -0.089 LSB | 0.173 Cu |
+| tt, 1.8 V, 27 C, passives high | 0.145, 0.057 ns | 5.57 ns, 0 | 0.060, +0.070 LSB | 0.161 Cu |
+| tt, 1.8 V, 27 C, passives low | 0.134, 0.048 ns | 5.24 ns, 0 | 0.095, -0.085 LSB | 0.173 Cu |
 
-Every row holds at every crossed corner. unit_capacitor, a row at typical only, reads 20.2 fF with the low passives. The trimmed error is largest with the high passives, where the code held from typical meets the largest Cu.
+Every row holds at every crossed corner. unit_capacitor, a row at typical only, reads 20.2 fF with the low passives. The trimmed error is largest with the low passives, where Cu is smallest and Cp3 is largest in Cu (0.72 Cu), so the code held from typical drifts most.
 
 ## Power-up
 
