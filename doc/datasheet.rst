@@ -91,7 +91,7 @@ The input is tracked for 1.5 periods (115 ns) with both switches closed. While R
 Electrical characteristics
 --------------------------
 
-The limits are the specification's. The figures below were made by ``signoff run signoff/soatrim.toml`` in the clean-clone CI run of commit b6527ee, except the DAC's trim rows, which come from ``signoff sim signoff/soatrim.toml dac_trim`` at each corner on commit cbada13, and the model's rows, which come from the clean-clone CI run of commit acb39bc, with the ripple sweep that resolves the spikes. Every figure is at one of the three locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. "Model" marks a figure of the Python model, whose parameters come from block simulations at the same corner.
+The limits are the specification's. The figures below were made by ``signoff run signoff/soatrim.toml`` in the clean-clone CI run of commit b492917, except the controller's rows, which come from a flow run of the controller before its start-up calibration logic. Every figure is at one of the three locked corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. "Model" marks a figure of the Python model, whose parameters come from block simulations at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ The limits are the specification's. The figures below were made by ``signoff run
      - 0 LSB
      - extracted
      - adc_dc
-   * - Boundary step with the held code 67 (whole converter)
+   * - Boundary step with the held code 66 (whole converter)
      -
      - -0.118 LSB
      - -0.110 LSB
@@ -232,7 +232,7 @@ The limits are the specification's. The figures below were made by ``signoff run
      - adc_ripple
    * - The same over 4 mismatch draws at typical
      - 1 LSB
-     - 0.25 to 0.5 LSB
+     - 0.125 to 0.375 LSB
      -
      -
      - extracted
@@ -241,7 +241,7 @@ The limits are the specification's. The figures below were made by ``signoff run
      - 5 mV (project row)
      - 0.90 mV
      - 0.73 mV
-     - 1.41 mV
+     - 1.40 mV
      - extracted
      - adc_dc
    * - VCM move after a large input step
@@ -260,37 +260,37 @@ The limits are the specification's. The figures below were made by ``signoff run
      - adc_power
    * - SNDR after trim, 497.8 kHz, 10th percentile of 200 draws
      - 56 dB at least
-     - 58.23 dB
+     - 58.22 dB
      - 57.10 dB
-     - 58.13 dB
+     - 58.05 dB
      - model
      - model
    * - SNDR after trim, median of 200 draws
      -
      - 59.25 dB
-     - 59.02 dB
-     - 58.89 dB
+     - 59.03 dB
+     - 58.87 dB
      - model
      - model
    * - DNL after trim, 90th percentile of 200 draws
      - 0.5 LSB, stretch (missed)
-     - 0.84 LSB
+     - 0.83 LSB
      - 1.00 LSB
-     - 0.77 LSB
+     - 0.75 LSB
      - model
      - model
-   * - Boundary weight error at code 67: model, extracted plate steps
+   * - Boundary weight error at code 66: model, extracted plate steps
      -
-     - -0.188, -0.202 LSB
-     - -0.130, -0.142 LSB
-     - -0.256, -0.278 LSB
+     - -0.183, -0.197 LSB
+     - -0.118, -0.130 LSB
+     - -0.260, -0.282 LSB
      - model, extracted DAC
      - model
    * - Model against extracted DAC
      - 0.1 LSB
-     - 0.013 LSB
-     - 0.011 LSB
-     - 0.021 LSB
+     - 0.014 LSB
+     - 0.012 LSB
+     - 0.022 LSB
      - model, extracted DAC
      - model
    * - Controller setup slack, slow and fast Liberty, 5 % derate
@@ -353,7 +353,7 @@ The model
    * - Supply coupling
      - change of the comparator input at the MSB decision under the specification's ripple (50 mV peak to peak, 37 MHz, through 1 ohm) at 22 delays 1.25 ns apart over one ripple period and three more 0.25 ns apart at each spike, from the whole front end; every decision of a draw meets the ripple at its own phase, and each draw has its own delay
 
-Each of the 200 fixed-seed draws is trimmed by the production procedure itself on codes that the model converts at typical, holds that code at the run's corner, takes the two-point fit, and converts a coherent sine of 2039 cycles in 4096 samples (497.8 kHz) spanning 0 to 1.2 V. The DNL comes from a noise-free ramp of 64 inputs an LSB. A draw whose code files the procedure refuses keeps the mid code and is counted. The model's boundary weight error at the held code 67 is compared with the plate-step simulation of the extracted DAC (the one that dac_trim makes) at every corner, and the difference is the agreement row.
+Each of the 200 fixed-seed draws is trimmed by the production procedure itself on codes that the model converts at typical, holds that code at the run's corner, takes the two-point fit, and converts a coherent sine of 2039 cycles in 4096 samples (497.8 kHz) spanning 0 to 1.2 V. The DNL comes from a noise-free ramp of 64 inputs an LSB. A draw whose code files the procedure refuses keeps the mid code and is counted. The model's boundary weight error at the held code 66 is compared with the plate-step simulation of the extracted DAC (the one that dac_trim makes) at every corner, and the difference is the agreement row.
 
 Production trim
 ---------------
@@ -414,19 +414,19 @@ With ``cal`` high the controller first holds the tracking state and then pattern
      - fast_hot
      - Source
    * - model_cal_sndr (project row, 56 dB at least), 10th percentile of 200 draws (median)
-     - 58.8 dB (59.8)
+     - 58.9 dB (59.8)
      - 57.5 dB (59.6)
-     - 58.9 dB (59.3)
+     - 58.9 dB (59.4)
      - model
    * - model_cal_dnl (project row, 0.5 LSB at most), 90th percentile, with the ripple / without
-     - 0.62 / 0.22 LSB
-     - 1.00 / 0.20 LSB
-     - 0.45 / 0.27 LSB
+     - 0.63 / 0.23 LSB
+     - 0.98 / 0.20 LSB
+     - 0.45 / 0.29 LSB
      - model
    * - MSB transition error after calibration, 90th percentile, with the ripple / without
-     - 0.52 / 0.22 LSB
-     - 0.81 / 0.20 LSB
-     - 0.39 / 0.27 LSB
+     - 0.56 / 0.23 LSB
+     - 0.80 / 0.20 LSB
+     - 0.41 / 0.29 LSB
      - model
    * - each measured quantity less its true value, 90th percentile
      - 0.15 to 0.18 LSB
@@ -434,24 +434,24 @@ With ``cal`` high the controller first holds the tracking state and then pattern
      - 0.17 to 0.21 LSB
      - model
    * - trim codes found
-     - 55 to 70
-     - 57 to 70
-     - 54 to 69
+     - 54 to 68
+     - 57 to 68
+     - 53 to 68
      - model
    * - spread of d7, d8, d9 (one sigma)
-     - 0.28, 0.51, 0.97 LSB
-     - 0.27, 0.49, 0.92 LSB
-     - 0.27, 0.51, 0.95 LSB
+     - 0.27, 0.50, 0.94 LSB
+     - 0.27, 0.48, 0.90 LSB
+     - 0.27, 0.51, 0.96 LSB
      - model
    * - clipped measurements, draws whose bank saturates
      - 0, 4
      - 0, 3
-     - 0, 5
+     - 0, 2
      - model
    * - production mode for comparison: DNL, 90th percentile, with the ripple / without
-     - 0.84 / 0.75 LSB
+     - 0.83 / 0.72 LSB
      - 1.00 / 0.75 LSB
-     - 0.77 / 0.73 LSB
+     - 0.75 / 0.70 LSB
      - model
    * - logic_bench failures, conversions checked
      - 0, 11824
@@ -469,14 +469,14 @@ With ``cal`` high the controller first holds the tracking state and then pattern
      - 
      - OpenROAD flow
 
-The model figures come from the clean-clone CI run of commit acb39bc (identical to `signoff sim signoff/soatrim.toml model --corner C` on commit a7b681a), with the model's parameters from the extracted DAC and comparator and the schematic sampler and drivers. The logic figures come from `signoff sim signoff/soatrim.toml logic_bench logic_reset logic_flow` on commit 704f5a7. The calibration meets the SNDR row at every corner. Its DNL meets 0.5 LSB at every corner without the ripple but not with it at typical and slow_cold, because the ripple moves single decisions by up to 0.47 mV at typical and 0.80 mV at slow_cold, above the 0.25 LSB a decision that the plan budgets. The MSB transition error after calibration is 0.20 to 0.27 LSB without the ripple against the plan's 0.125 LSB, because each quantity's null frames add noise of their own (about 0.08 LSB rms a quantity against the plan's 0.05) and r6 at the code found, 0.15 LSB at the 90th percentile, is left uncorrected (d6 = 0). The bank saturates in 1.5 to 2.5 % of draws, against the 0.35 % that the review estimated.
+The model figures come from the clean-clone CI run of commit b492917, with the model's parameters from the extracted DAC and comparator and the schematic sampler and drivers. The logic figures come from `signoff sim signoff/soatrim.toml logic_bench logic_reset logic_flow` on commit 704f5a7. The calibration meets the SNDR row at every corner. Its DNL meets 0.5 LSB at every corner without the ripple but not with it at typical and slow_cold, because the ripple moves single decisions by up to 0.47 mV at typical and 0.80 mV at slow_cold, above the 0.25 LSB a decision that the plan budgets. The MSB transition error after calibration is 0.20 to 0.29 LSB without the ripple against the plan's 0.125 LSB, because each quantity's null frames add noise of their own (about 0.08 LSB rms a quantity against the plan's 0.05) and r6 at the code found, 0.12 to 0.15 LSB at the 90th percentile, is left uncorrected (d6 = 0). The bank saturates in 1 to 2 % of draws, against the 0.35 % that the review estimated.
 
 Power-up
 --------
 
 The macro needs no power-up sequence beyond holding RST_N low until the clock runs. Every code is right from the first frame after RST_N is released, while VCM and the top plates are still settling, because both arrays sample the same VCM and its error stays in common mode. VCM itself comes from a divider of 2.4 MOhm on VREF with 8.1 pF of decoupling, and with the arrays hanging on it while they track it needs tens of microseconds to come within 1 LSB of VREF/2.
 
-The figures below are from ``make powerup`` on commit 1ff043f (``benches/powerup.py`` through ``signoff sim`` at each corner, the DAC and comparator extracted, trim code 67). VDDA, VDDD and VREF ramp from 0 V in 10 us with VIN following, no node is preset, RST_N is released 1.02 us after the supplies are up, and 96 frames follow. A node counts as settled once it stays within 1.25 mV of VREF/2, and a code as right once it equals a code of the run's last eight frames.
+The figures below are from ``make powerup`` on commit 1ff043f (``benches/powerup.py`` through ``signoff sim`` at each corner, the DAC and comparator extracted, trim code 67). They were not run again on the present DAC. VDDA, VDDD and VREF ramp from 0 V in 10 us with VIN following, no node is preset, RST_N is released 1.02 us after the supplies are up, and 96 frames follow. A node counts as settled once it stays within 1.25 mV of VREF/2, and a code as right once it equals a code of the run's last eight frames.
 
 .. list-table::
    :header-rows: 1

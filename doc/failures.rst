@@ -197,4 +197,4 @@ Icarus stopped with "vvp_fun_anyedge_aa: recv_object(...) not implemented" at a 
 Trim carries above 0.2 Cu on the drawn bank
 -------------------------------------------
 
-dac_trim took the trim step from each bit measured alone from code 0 and summed, and read 0.161 Cu at typical. Measured at the codes on both sides of each carry on the extracted DAC, C_L stepped 0.188 Cu from code 31 to 32 and 0.211 Cu from 63 to 64 at typical, and 0.225 Cu from 63 to 64 at fast_hot, above the 0.2 Cu row. Each switch row ran its gate lines out to the channel on metal 2 under the nodes of the bits to their right, so TRIM6 passed under six bit 5 nodes and TRIM5 to TRIM0 under the nodes of bits 4 to 0. In the extraction the gate lines loaded each node of bits 5 to 2 by 0.5 to 1.1 fF and each node of bit 6 by 0.22 fF, so the low bits lost a larger share of their capacitance than bit 6. The summed steps hid this, because trim nodes of neighbouring bits couple by 0.2 to 1.2 fF, and a bit measured with its neighbours open reads more than it adds once they close as well. In AC runs of the extraction at typical, taking the passing gate lines' couplings out moved the 63 to 64 step from 0.204 to 0.148 Cu, while taking the node-to-node couplings out moved it only to 0.199 Cu. Every switch row now carries five metal 2 lines across the whole bank, its passing gate lines drawn to the bank's far end and VSS dummies on the free levels, so every node has the same static lines under it. dac_trim now measures the carries at 31/32, 63/64 and 95/96 and takes the largest of them and the summed steps. The largest step is 0.166, 0.161 and 0.173 Cu at typical, slow_cold and fast_hot (31 to 32 at each corner, ``signoff sim`` of dac_trim on the extracted DAC). The dummies load every open node, so the LSB node gained about 0.15 Cu at the codes near mid scale, and adc_trim's search at code 512 now finds code 66 instead of 67, which adc_dc holds.
+dac_trim took the trim step from each bit measured alone from code 0 and summed, and read 0.161 Cu at typical. Measured at the codes on both sides of each carry on the extracted DAC, C_L stepped 0.188 Cu from code 31 to 32 and 0.211 Cu from 63 to 64 at typical, above the 0.2 Cu row. Each switch row ran its gate lines out to the channel on metal 2 under the nodes of the bits to their right, so TRIM6 passed under six bit 5 nodes and TRIM5 to TRIM0 under the nodes of bits 4 to 0. In the extraction the gate lines loaded each node of bits 5 to 2 by 0.5 to 1.1 fF and each node of bit 6 by 0.22 fF, so the low bits lost a larger share of their capacitance than bit 6. The summed steps hid this, because trim nodes of neighbouring bits couple by 0.2 to 1.2 fF, and a bit measured with its neighbours open reads more than it adds once they close as well. In AC runs of the extraction at typical, taking the passing gate lines' couplings out moved the 63 to 64 step from 0.204 to 0.148 Cu, while taking the node-to-node couplings out moved it only to 0.199 Cu. Every switch row now carries five metal 2 lines across the whole bank, its passing gate lines drawn to the bank's far end and VSS dummies on the free levels, so every node has the same static lines under it. dac_trim now measures the carries at 31/32, 63/64 and 95/96 and takes the largest of them and the summed steps. The largest step is 0.166, 0.161 and 0.173 Cu at typical, slow_cold and fast_hot (31 to 32 at each corner, ``signoff sim`` of dac_trim on the extracted DAC). The dummies load every open node, so the LSB node gained about 0.15 Cu at the codes near mid scale, and adc_trim's search at code 512 now finds code 66 instead of 67, which adc_dc holds.

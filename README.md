@@ -35,7 +35,7 @@ While RST_N is low, and until the first frame starts, the controller holds the t
 
 ## Results
 
-The figures in this table come from three kinds of run. The dac_trim rows come from `signoff sim signoff/soatrim.toml dac_trim` at each corner on commit cbada13 (see Drawn blocks), the model's rows from `signoff run signoff/soatrim.toml` inside the clean-clone `bash .ci/run` of commit acb39bc on 8 cores (see Whole CI run below), and the logic rows from `signoff sim` of logic_bench and logic_flow on commit 704f5a7, which acb39bc carries. Every other figure is that of the clean-clone CI run of commit b6527ee, whose benches and blocks this change leaves as they were apart from the 10 ns bound on the step (see Simulation cost), and the run of acb39bc read the same adc_dc boundary steps and adc_ripple sweeps at every corner. The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. Model rows come from the Python model, whose parameters the model bench takes from block simulations of the extracted blocks at the same corner. Residuals are after the production trim (code 67, found by adc_trim at typical and held by adc_dc at every corner) and the two-point fit, at inputs placed on fitted code centres, so they read whole codes. The held-code boundary step beside them gives the fraction.
+Every figure in this table comes from `signoff run signoff/soatrim.toml` inside the clean-clone `bash .ci/run` of commit b492917 on four cores of this project's 8-core machine (see Whole CI run below). The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. Model rows come from the Python model, whose parameters the model bench takes from block simulations of the extracted blocks at the same corner. Residuals are after the production trim (code 66, found by adc_trim at typical and held by adc_dc at every corner) and the two-point fit, at inputs placed on fitted code centres, so they read whole codes. The held-code boundary step beside them gives the fraction.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -43,10 +43,10 @@ The figures in this table come from three kinds of run. The dac_trim rows come f
 | boundary_residual_typical, boundary_residual | 1 LSB typical, 1.5 LSB | 0 LSB | 0 LSB | 0 LSB | adc_dc |
 | boundary step at the run's corner, code held (printed) | | -0.118 LSB | -0.110 LSB | -0.333 LSB | adc_dc |
 | code at 0 V and 1.2 V (printed) | inside 0 to 1023 | 32, 991 | 32, 990 | 32, 992 | adc_dc |
-| vcm_error (project row) | 5 mV | 0.898 mV | 0.727 mV | 1.411 mV | adc_dc |
+| vcm_error (project row) | 5 mV | 0.900 mV | 0.727 mV | 1.396 mV | adc_dc |
 | VCM after an input step above 2 LSB (printed) | | 21.1 mV | 22.5 mV | 19.8 mV | adc_dc |
-| decision_overlap (project row, negative for a gap) | 0.4 mV | -0.104 mV | 0.130 mV | 0.090 mV | adc_dc |
-| trim_code_held, trim_decision_overlap (project rows) | 0 codes, 0.4 mV | 0, -0.043 mV | | | adc_trim |
+| decision_overlap (project row, negative for a gap) | 0.4 mV | -0.104 mV | 0.128 mV | 0.100 mV | adc_dc |
+| trim_code_held, trim_decision_overlap (project rows) | 0 codes, 0.4 mV | 0, -0.063 mV | | | adc_trim |
 | dac_trimmed_error | 0.25 LSB | 0.0104 LSB | 0.0569 LSB | 0.0955 LSB | dac_trim |
 | dac_trimmed_error_mismatch (10 draws, code per draw) | 0.25 LSB | 0.0017 to 0.047 LSB | | | dac_trim |
 | dac_untrimmed_error (printed, mid code 64) |  | -0.0835 LSB | -0.0147 LSB | -0.170 LSB | dac_trim |
@@ -58,14 +58,14 @@ The figures in this table come from three kinds of run. The dac_trim rows come f
 | comp_wrong_decisions (project row) | 0 | 0 | 0 | 0 | comp_delay |
 | comp_noise (printed, from .noise) |  | 59.2 uV | 42.9 uV | 79.4 uV | comp_noise |
 | ripple_shift, ripple_shift_stretch | 1 LSB, 0.5 LSB stretch | 0.25 LSB | 0.375 LSB | 0.25 LSB | adc_ripple |
-| ripple_shift_mismatch (4 draws at typical) | 1 LSB | 0.375, 0.25, 0.5, 0.375 LSB | | | adc_ripple |
-| ripple_sweep (printed) |  | 0.433 mV | 0.708 mV | 0.231 mV | adc_ripple |
+| ripple_shift_mismatch (4 draws at typical) | 1 LSB | 0.375, 0.125, 0.375, 0.375 LSB | | | adc_ripple |
+| ripple_sweep (printed) |  | 0.434 mV | 0.709 mV | 0.232 mV | adc_ripple |
 | analog_current | 30 uA at typical | 18.4 uA |  |  | adc_power |
-| model_sndr (model, 10th percentile of 200 draws) | 56 dB at least | 58.23 dB | 57.10 dB | 58.13 dB | model |
-| model_agreement (model against the extracted plate steps at code 67) | 0.1 LSB | 0.013 LSB | 0.011 LSB | 0.021 LSB | model |
-| model_dnl_stretch (model, 90th percentile) | 0.5 LSB, stretch | 0.84 LSB | 1.00 LSB | 0.77 LSB | model |
-| model_cal_sndr (project row, model, 10th percentile) | 56 dB at least | 58.84 dB | 57.50 dB | 58.93 dB | model |
-| model_cal_dnl (project row, model, 90th percentile, listed as missed) | 0.5 LSB | 0.62 LSB | 1.00 LSB | 0.45 LSB | model |
+| model_sndr (model, 10th percentile of 200 draws) | 56 dB at least | 58.22 dB | 57.10 dB | 58.05 dB | model |
+| model_agreement (model against the extracted plate steps at code 66) | 0.1 LSB | 0.014 LSB | 0.012 LSB | 0.022 LSB | model |
+| model_dnl_stretch (model, 90th percentile) | 0.5 LSB, stretch | 0.83 LSB | 1.00 LSB | 0.75 LSB | model |
+| model_cal_sndr (project row, model, 10th percentile) | 56 dB at least | 58.86 dB | 57.54 dB | 58.94 dB | model |
+| model_cal_dnl (project row, model, 90th percentile, listed as missed) | 0.5 LSB | 0.63 LSB | 0.98 LSB | 0.45 LSB | model |
 | sample_tau_max (project row) | 2 ns | 0.139 ns | 0.335 ns | 0.115 ns | sample_tau |
 | sample_tau_spread (project row) | 0.5 ns | 0.0524 ns | 0.249 ns | 0.0278 ns | sample_tau |
 | logic_bench_failures, logic_bench_conversions | 0, 1024 at least | 0, 11824 |  |  | logic_bench (Icarus) |
@@ -75,7 +75,7 @@ The figures in this table come from three kinds of run. The dac_trim rows come f
 | logic_route_violations | 0 | 0 | | | logic_flow |
 | logic_power (printed, 13 MHz) | | 139.8 uW | | | logic_flow |
 
-The run of b6527ee ended SIGNOFF PASS on all three configurations. The model's DNL stretch row, which gates nothing, and the project row model_cal_dnl of the start-up calibration were missed and stay listed in `signoff/pending` (see `doc/failures.rst`). The production procedure now counts code T-1 on a ramp of inputs 1/8 LSB apart at every MSB transition, so dac_trim, which builds its tester's codes from the extracted DAC's plate steps, picks code 63 at typical and leaves 0.010 LSB on the drawn array. The search on transistors (adc_trim) keeps its twelve inputs at code 512 and the line fit, and still finds the held code 67. The model's ripple now comes from a sweep that resolves the spikes, which lowered the production model's SNDR and raised its DNL (see the failure note on the model's ripple sweep).
+The run of b492917 ended SIGNOFF PASS on signoff/sar_dac.toml and signoff/sar_comp.toml, and SIGNOFF OPEN on signoff/soatrim.toml, whose only failed row, the project row model_cal_dnl of the start-up calibration, is listed in `signoff/pending` with the model's DNL stretch row, which gates nothing (see `doc/failures.rst`). The production procedure counts code T-1 on a ramp of inputs 1/8 LSB apart at every MSB transition, so dac_trim, which builds its tester's codes from the extracted DAC's plate steps, picks code 63 at typical and leaves 0.010 LSB. The search on transistors (adc_trim) keeps its twelve inputs at code 512 and the line fit, and finds the held code 66. The model's ripple comes from a sweep that resolves the spikes (see the failure note on the model's ripple sweep).
 
 ## Drawn blocks
 
@@ -97,13 +97,13 @@ sar_comp (`layout/sar_comp.tcl`, 4057 um2) draws the core (input pair, latch, bu
 | comparator_decision, 1 mV (typical, slow_cold, fast_hot) | 12 ns at slow_cold | 2.36, 4.91, 1.52 ns | 5.41, 9.80, 3.83 ns | `signoff sim signoff/soatrim.toml comp_delay --schematic` on b50d9ef (comparator schematic without wire loads), CI run above |
 | comp_wrong_decisions (typical, slow_cold, fast_hot) | 0 | 0, 0, 0 | 0, 0, 0 | same |
 | comp_noise, from .noise (typical, fast_hot) | printed | 82.6, 120.7 uV | 59.2, 79.4 uV | same |
-| analog_current at typical | 30 uA | 10.04 uA | 18.44 uA (VDDA 15.51, VREF 2.93; VDDD 2.18 reported) | `signoff sim signoff/soatrim.toml adc_power --corner typical` on cc06344 (schematic comparator before its fix), CI run above |
+| analog_current at typical | 30 uA | 10.04 uA | 18.43 uA (VDDA 15.50, VREF 2.93; VDDD 2.18 reported) | `signoff sim signoff/soatrim.toml adc_power --corner typical` on cc06344 (schematic comparator before its fix), CI run above |
 
 Cp3 is the LSB node at full trim code, found from the simulated weights, less its 133 MIM units, so it holds everything on the node that is not a MIM unit. Each unit also couples about 1.3 to 1.5 fF from its top-plate metal to its own bottom plate, which acts as part of the unit. The drawn comparator is slower and draws more current than its schematic, because its 441 fF of wiring is charged on every clock cycle, but both stay inside the specification's limits.
 
 ## Model
 
-`soatrim/model.py` converts with the charge equations of the split array and carries unit mismatch, the bridge, Cp3 and Cd2 with its trim bank, the sampling gates' tracking lag tau(VIN), kT/C on both top plates, the comparator's offset, noise and common-mode slope, the common-mode kick that each frame's sampled charge gives VCM, the supply ripple that each decision meets, and quantisation. The bench `benches/model.py` takes every parameter from block simulations of its own at the run's corner through the corner header and the extracted netlists, and prints each beside the figures: AC capacitances of the extracted array with its drivers (every plate's coupling to both nodes, the bridge, both node totals at every trim bit, VCM's decoupling and divider), the spread of 256 separate units drawn in one run by the kit's mismatch model with a fixed seed, the comparator's noise from .noise, its threshold from strobed ramps and its mismatch spread from 32 held preamps, the sampler's time constants at five inputs, and the front end's ripple sweep, 22 delays 1.25 ns apart with three more 0.25 ns apart at each spike, since the ripple moves a decision only within 1 to 2 ns of one of its edges. The noise of the clocked comparator is an estimate from .noise. Each of 200 fixed-seed draws is trimmed by the production procedure on codes that the model converts at typical, holds that code at the run's corner, takes the two-point fit and converts a coherent 497.8 kHz sine from 0 to 1.2 V. The model's boundary weight error at the held code 67 is set against the plate-step simulation of the extracted DAC, as dac_trim makes it. `doc/datasheet.rst` gives the equations and the sources of each term.
+`soatrim/model.py` converts with the charge equations of the split array and carries unit mismatch, the bridge, Cp3 and Cd2 with its trim bank, the sampling gates' tracking lag tau(VIN), kT/C on both top plates, the comparator's offset, noise and common-mode slope, the common-mode kick that each frame's sampled charge gives VCM, the supply ripple that each decision meets, and quantisation. The bench `benches/model.py` takes every parameter from block simulations of its own at the run's corner through the corner header and the extracted netlists, and prints each beside the figures: AC capacitances of the extracted array with its drivers (every plate's coupling to both nodes, the bridge, both node totals at every trim bit, VCM's decoupling and divider), the spread of 256 separate units drawn in one run by the kit's mismatch model with a fixed seed, the comparator's noise from .noise, its threshold from strobed ramps and its mismatch spread from 32 held preamps, the sampler's time constants at five inputs, and the front end's ripple sweep, 22 delays 1.25 ns apart with three more 0.25 ns apart at each spike, since the ripple moves a decision only within 1 to 2 ns of one of its edges. The noise of the clocked comparator is an estimate from .noise. Each of 200 fixed-seed draws is trimmed by the production procedure on codes that the model converts at typical, holds that code at the run's corner, takes the two-point fit and converts a coherent 497.8 kHz sine from 0 to 1.2 V. The model's boundary weight error at the held code 66 is set against the plate-step simulation of the extracted DAC, as dac_trim makes it. `doc/datasheet.rst` gives the equations and the sources of each term.
 
 The model also runs the start-up calibration on every draw at the run's corner (see Start-up calibration below). The P array carries the six-bit bank in place of as much of Cd2's fixed part, and the N replica, with a mismatch draw of its own, converts each residue on its plates 4 to 0 and its bank's fractional bits around the 16 LSB pedestal. Each measurement and null frame carries kT/C on both top plates, comparator noise at each decision, the offset and its common-mode slope, the VCM kick of the MSB plates that move at each change of quantity, and the ripple at each decision of the 14-period frame, so the eight frames of a group meet eight phases. The bench prints the calibrated SNDR and DNL, the DNL of both modes with and without the ripple, the trim codes found, the spread of the terms, the count of clipped measurements and the draws whose bank saturates.
 
@@ -141,19 +141,19 @@ The logic bench (`tests/rtl/sar_ctrl_tb.sv`) checks the mode against a DAC in th
 
 | Figure of the start-up calibration | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| model_cal_sndr (project row, 56 dB at least), 10th percentile of 200 draws (median) | 58.8 dB (59.8) | 57.5 dB (59.6) | 58.9 dB (59.3) | model |
-| model_cal_dnl (project row, 0.5 LSB at most), 90th percentile, with the ripple / without | 0.62 / 0.22 LSB | 1.00 / 0.20 LSB | 0.45 / 0.27 LSB | model |
-| MSB transition error after calibration, 90th percentile, with the ripple / without | 0.52 / 0.22 LSB | 0.81 / 0.20 LSB | 0.39 / 0.27 LSB | model |
+| model_cal_sndr (project row, 56 dB at least), 10th percentile of 200 draws (median) | 58.9 dB (59.8) | 57.5 dB (59.6) | 58.9 dB (59.4) | model |
+| model_cal_dnl (project row, 0.5 LSB at most), 90th percentile, with the ripple / without | 0.63 / 0.23 LSB | 0.98 / 0.20 LSB | 0.45 / 0.29 LSB | model |
+| MSB transition error after calibration, 90th percentile, with the ripple / without | 0.56 / 0.23 LSB | 0.80 / 0.20 LSB | 0.41 / 0.29 LSB | model |
 | each measured quantity less its true value, 90th percentile | 0.15 to 0.18 LSB | 0.15 to 0.18 LSB | 0.17 to 0.21 LSB | model |
-| trim codes found | 55 to 70 | 57 to 70 | 54 to 69 | model |
-| spread of d7, d8, d9 (one sigma) | 0.28, 0.51, 0.97 LSB | 0.27, 0.49, 0.92 LSB | 0.27, 0.51, 0.95 LSB | model |
-| clipped measurements, draws whose bank saturates | 0, 4 | 0, 3 | 0, 5 | model |
-| production mode for comparison: DNL, 90th percentile, with the ripple / without | 0.84 / 0.75 LSB | 1.00 / 0.75 LSB | 0.77 / 0.73 LSB | model |
+| trim codes found | 54 to 68 | 57 to 68 | 53 to 68 | model |
+| spread of d7, d8, d9 (one sigma) | 0.27, 0.50, 0.94 LSB | 0.27, 0.48, 0.90 LSB | 0.27, 0.51, 0.96 LSB | model |
+| clipped measurements, draws whose bank saturates | 0, 4 | 0, 3 | 0, 2 | model |
+| production mode for comparison: DNL, 90th percentile, with the ripple / without | 0.83 / 0.72 LSB | 1.00 / 0.75 LSB | 0.75 / 0.70 LSB | model |
 | logic_bench failures, conversions checked | 0, 11824 | | | Icarus |
 | logic_reset unknown output bits | 0 | | | Icarus |
 | controller: area, flip-flops, setup and hold slack at slow and fast, route violations, power | 140.3 um square, 121, 1.739 and 4.157 ns, 0.466 and 0.104 ns, 0, 139.8 uW | | | OpenROAD flow |
 
-The model figures come from the clean-clone CI run of commit acb39bc (the same as `signoff sim signoff/soatrim.toml model --corner C` on commit a7b681a), with the model's parameters from the extracted DAC and comparator and the schematic sampler and drivers. The logic figures come from `signoff sim signoff/soatrim.toml logic_bench logic_reset logic_flow` on commit 704f5a7. The calibration meets the SNDR row at every corner. Its DNL meets 0.5 LSB at every corner without the ripple but not with it at typical and slow_cold, because the ripple moves single decisions by up to 0.47 mV at typical and 0.80 mV at slow_cold, above the 0.25 LSB a decision that the plan budgets. The MSB transition error after calibration is 0.20 to 0.27 LSB without the ripple against the plan's 0.125 LSB, because each quantity's null frames add noise of their own (about 0.08 LSB rms a quantity against the plan's 0.05) and r6 at the code found, 0.15 LSB at the 90th percentile, is left uncorrected (d6 = 0). The bank saturates in 1.5 to 2.5 % of draws, against the 0.35 % that the review estimated.
+The model figures come from the clean-clone CI run of commit b492917, with the model's parameters from the extracted DAC and comparator and the schematic sampler and drivers. The logic figures come from `signoff sim signoff/soatrim.toml logic_bench logic_reset logic_flow` on commit 704f5a7. The calibration meets the SNDR row at every corner. Its DNL meets 0.5 LSB at every corner without the ripple but not with it at typical and slow_cold, because the ripple moves single decisions by up to 0.47 mV at typical and 0.80 mV at slow_cold, above the 0.25 LSB a decision that the plan budgets. The MSB transition error after calibration is 0.20 to 0.29 LSB without the ripple against the plan's 0.125 LSB, because each quantity's null frames add noise of their own (about 0.08 LSB rms a quantity against the plan's 0.05) and r6 at the code found, 0.12 to 0.15 LSB at the 90th percentile, is left uncorrected (d6 = 0). The bank saturates in 1 to 2 % of draws, against the 0.35 % that the review estimated.
 
 ## Crossed corners
 
@@ -172,9 +172,9 @@ Every row holds at every crossed corner. unit_capacitor, a row at typical only, 
 
 ## Power-up
 
-`make powerup` simulates the start of the whole macro from zero supplies at typical, slow_cold and fast_hot. It is not part of CI. Each corner runs the command bench `benches/powerup.py` of `signoff/powerup/soatrim_powerup.toml` through `signoff sim`, and the three corners run side by side, one ngspice run each. The deck is `spice/sar_adc.spice` with the controller through d_cosim, the DAC and comparator extracted, and trim code 67. VDDA, VDDD and VREF ramp from 0 V to their corner values in 10 us, and VIN ramps with them to its DC level. No node is preset: the run starts from the operating point at zero supplies. RST_N is released 1.02 us after the supplies are up, and 96 frames follow. Each corner writes its table to `build/powerup/CORNER.md`, and `build/powerup/summary.md` sets the corners side by side.
+`make powerup` simulates the start of the whole macro from zero supplies at typical, slow_cold and fast_hot. It is not part of CI. Each corner runs the command bench `benches/powerup.py` of `signoff/powerup/soatrim_powerup.toml` through `signoff sim`, and the three corners run side by side, one ngspice run each. The deck is `spice/sar_adc.spice` with the controller through d_cosim, the DAC and comparator extracted, and the held trim code (`TYPICAL_TRIM_CODE`). VDDA, VDDD and VREF ramp from 0 V to their corner values in 10 us, and VIN ramps with them to its DC level. No node is preset: the run starts from the operating point at zero supplies. RST_N is released 1.02 us after the supplies are up, and 96 frames follow. Each corner writes its table to `build/powerup/CORNER.md`, and `build/powerup/summary.md` sets the corners side by side.
 
-A node counts as settled once it stays within 1 LSB (1.25 mV) of VREF/2 at every time point up to the first sampling instant and at every later one (1 ns before TS falls), so after the release the times are resolved to one frame. A code counts as right if the last 8 frames of the same run gave it, which allows two adjacent codes for an input on a transition. The figures below are from `make powerup` on commit 1ff043f, with the DAC and comparator extracted.
+A node counts as settled once it stays within 1 LSB (1.25 mV) of VREF/2 at every time point up to the first sampling instant and at every later one (1 ns before TS falls), so after the release the times are resolved to one frame. A code counts as right if the last 8 frames of the same run gave it, which allows two adjacent codes for an input on a transition. The figures below are from `make powerup` on commit 1ff043f, with the DAC and comparator extracted and trim code 67, and were not run again on the present DAC.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -271,21 +271,30 @@ adc_power at typical reads 18.44 uA with the new bound, as before. The sweep of 
 
 ### Whole CI run
 
-The clean-clone `bash .ci/run` of commit acb39bc and that of the landed commit b05f9ee were started side by side on this project's 8-core machine, each in a clone of its own with a copy of shared/ beside it, an empty HOME and CI=true, while one more simulation of about two cores ran beside them. Each run's processes were sampled from /proc every half second by `python3 soatrim/cpu_profile.py --pid PID`, which adds up their CPU seconds by signoff's run folder, so every bench, corner, draw and fault is counted apart. The two runs together would not have ended within the working session, so the landed commit's run was stopped after 48 minutes, and its whole CPU time is not known. The CPU seconds below are from the runs of both commits that had ended before that stop, while the machine carried about 18 busy processes on 8 cores, which inflates every CPU second alike in both columns.
+The clean-clone `bash .ci/run` of commit b492917 and that of the landed commit fecf574 were started together at 17:02 UTC on 2026-12-21 on this project's 8-core machine, each in a clone of its own with a copy of shared/ beside it, an empty HOME and CI=true, and each held to four of the eight cores by `taskset`, so signoff ran four runs at a time in each and neither took cores from the other. Each run was sampled from /proc every half second by `python3 soatrim/cpu_profile.py`, which adds up the CPU seconds by signoff's run folder. Both runs passed (exit 0): signoff/sar_dac.toml and signoff/sar_comp.toml ended SIGNOFF PASS, signoff/soatrim.toml SIGNOFF OPEN with model_cal_dnl as its only failed row (listed in `signoff/pending`), its six faults caught, and `make test` passed 413 tests on b492917 and 403 on fecf574.
 
-The landed commit's runs that had ended by the stop, with their CPU seconds under that load:
-
-| Bench | Runs ended | CPU seconds of b05f9ee |
+| | b492917 | fecf574 (landed) |
 |---|---|---|
-| dac_trim in signoff/soatrim.toml | typical, slow_cold, fast_hot | 224, 251, 262 |
-| dac_trim in signoff/soatrim.toml | 10 mismatch draws at typical | 91 to 132, 1120 in all |
-| dac_trim in signoff/sar_dac.toml | typical, slow_cold, fast_hot | 225, 252, 260 |
-| comp_delay | slow_cold in signoff/soatrim.toml and in signoff/sar_comp.toml | 195, 157 |
-| make test | 334 tests | 1531 s of wall time |
+| CPU time of the whole run, user + system (the script's `times`) | 29036.5 + 260.7 = 29297 s | 28538.0 + 243.8 = 28782 s |
+| wall time on four cores | 8428 s (2 h 20 min) | 8321 s (2 h 19 min) |
 
-The run of acb39bc went on alone after the stop. It passed signoff/sar_dac.toml (SIGNOFF PASS, with dac_trim's trimmed error alone) and signoff/sar_comp.toml (SIGNOFF PASS), and `make test` (403 tests passed). In signoff/soatrim.toml every bench ended and met its rows except adc_dc, whose three runs passed the 60-minute limit of the bench under the doubled load after four of their five decks (held, fit_low, fit_high, test_boundary, at 38 to 42 CPU-s per simulated us against 15 to 19 on a quiet machine), so the six adc_dc rows were errors of that run, and `model_cal_dnl`, which is listed in `signoff/pending`. The four adc_dc decks that ended gave the boundary steps of b6527ee to the printed digit (-0.1177, -0.1104 and -0.3328 LSB) and the same fit. The faults were still running at 05:49 UTC, 100 minutes after the start, when this section was written, so neither that run's verdict, its faults nor its CPU time by bench are known here. No whole-run figure of either commit is given, and the comparison that the plan asks for is still to be made on a machine that runs the two alone.
+| CPU seconds by bench, corners, draws and faults added up | b492917 | fecf574 |
+|---|---|---|
+| adc_ripple | 14978 | 14846 |
+| adc_dc | 5296 | 5291 |
+| make test, the builds and the other processes outside signoff's runs | 2800 | 2734 |
+| dac_trim in signoff/soatrim.toml | 1721 | 1474 |
+| model | 1560 | 1496 |
+| adc_trim | 651 | 693 |
+| comp_delay in signoff/soatrim.toml | 467 | 536 |
+| dac_trim in signoff/sar_dac.toml | 445 | 341 |
+| logic_flow | 427 | 473 |
+| sample_tau | 325 | 272 |
+| adc_power | 252 | 250 |
+| comp_delay in signoff/sar_comp.toml | 188 | 183 |
+| logic_bench, comp_noise, logic_reset | 77 | 87 |
 
-Against the landed commit, this change adds the controller's calibration logic, whose flow takes about 9 CPU-minutes instead of about 2 and whose logic bench takes about 60 CPU-s instead of 6 (run again in each of the two logic faults), and the model's finer ripple sweep, about 130 to 170 CPU-s more in each of the six model runs (three corners and the bridge fault's three). It saves a tenth of the Newton iterations of every converter, adc_power and dac_trim deck and the trim bank's decks of the three runs of signoff/sar_dac.toml. By that account the whole run costs about as much as before and not 60 % of it, and the cut that the plan asks for before the mode lands is not reached (`ci-cpu` in `signoff/pending`). About half the run is adc_ripple's eight conversions at each of five settings in seven runs, which the plan's four ripple delays, the specification's eight codes and the locked corners and draws fix.
+The run of b492917 costs 515 CPU-s (1.8 %) more than the landed one. dac_trim reads four more trim codes in the bank's run at each corner, and at the code that it finds on the drawn array, 63 rather than the mid code 64, it runs that code's plate steps as a deck of its own, at the run's corner and at typical, in signoff/soatrim.toml and in signoff/sar_dac.toml alike. Between the two columns the CPU seconds of an unchanged bench differ by up to a fifth with the state of the machine (comp_delay, sample_tau). About half the run is adc_ripple's eight conversions at each of five settings in seven runs, which the plan's four ripple delays, the specification's eight codes and the locked corners and draws fix. The whole run takes 8.1 CPU-hours, so on four cores it already ends after 140 minutes, past CI's 120, and on two cores it would take at least four hours. The cut to 60 % of the landed run that the plan asks for is not reached (`ci-cpu` in `signoff/pending`).
 
 ## Documents
 
