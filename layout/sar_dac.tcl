@@ -262,6 +262,7 @@ proc draw_array {side origin direction} {
     # trim switches under the shared plates, one row of them above each row of series units
     global channel_gap channel_pitch pass_levels
     set ring_x [lindex $column_x end]
+    set vss_x [expr {$ring_x + $direction * $channel_gap}]
     set gates [expr {$side eq "p" ? {TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0} : {VDDA VSS VSS VSS VSS VSS VSS}}]
     set lines [expr {$side eq "p" ? {VSS TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0} : {VSS VDDA}}]
     array unset reach
@@ -320,7 +321,6 @@ proc draw_array {side origin direction} {
         }
 
         # the free levels as VSS dummies out to the VSS line
-        set vss_x [expr {$ring_x + $direction * $channel_gap}]
         for {} {$level < $pass_levels} {incr level} {
             set pass_y [expr {$row_y + 1.0 + 0.6 * $level}]
             rect m2 $bank_start [expr {$pass_y - 0.07}] $vss_x [expr {$pass_y + 0.07}]
@@ -332,7 +332,7 @@ proc draw_array {side origin direction} {
         # substrate tap under the switches, out to the VSS line
         set tap_y [expr {$row_y - 1.0}]
         set first [lindex $found 0 0]
-        set line_x [expr {$ring_x + $direction * $channel_gap}]
+        set line_x $vss_x
         set tap_end [expr {$line_x - $direction * 0.6}]
         rect psubdiff [expr {$first - $direction * 0.6}] [expr {$tap_y - 0.21}] $tap_end [expr {$tap_y + 0.21}]
         rect li [expr {$first - $direction * 0.6}] [expr {$tap_y - 0.13}] $tap_end [expr {$tap_y + 0.13}]
@@ -348,7 +348,6 @@ proc draw_array {side origin direction} {
 
     # channel lines on met3, the VSS line tied to the ring
     lappend reach(VSS) 0.0
-    set vss_x [expr {$ring_x + $direction * $channel_gap}]
     rect m4 $ring_x -0.25 [expr {$vss_x + $direction * 0.3}] 0.25
     via3 $vss_x 0.0
     foreach gate [array names reach] {
