@@ -132,7 +132,7 @@ The limits are the specification's. The figures below were made by ``signoff run
      - 0 LSB
      - extracted
      - adc_dc
-   * - Boundary step with the held code 66 (whole converter)
+   * - Boundary step at code 66, which the search at transition 512 alone finds and adc_dc holds, not the production code (whole converter)
      -
      - -0.118 LSB
      - -0.110 LSB
@@ -279,7 +279,7 @@ The limits are the specification's. The figures below were made by ``signoff run
      - 0.75 LSB
      - model
      - model
-   * - Boundary weight error at code 66: model, extracted plate steps
+   * - Boundary weight error at code 66, the code of the search at transition 512 alone, not the production code: model, extracted plate steps
      -
      - -0.183, -0.197 LSB
      - -0.118, -0.130 LSB
@@ -353,12 +353,12 @@ The model
    * - Supply coupling
      - change of the comparator input at the MSB decision under the specification's ripple (50 mV peak to peak, 37 MHz, through 1 ohm) at 22 delays 1.25 ns apart over one ripple period and three more 0.25 ns apart at each spike, from the whole front end; every decision of a draw meets the ripple at its own phase, and each draw has its own delay
 
-Each of the 200 fixed-seed draws is trimmed by the production procedure itself on codes that the model converts at typical, holds that code at the run's corner, takes the two-point fit, and converts a coherent sine of 2039 cycles in 4096 samples (497.8 kHz) spanning 0 to 1.2 V. The DNL comes from a noise-free ramp of 64 inputs an LSB. A draw whose code files the procedure refuses keeps the mid code and is counted. The model's boundary weight error at the held code 66 is compared with the plate-step simulation of the extracted DAC (the one that dac_trim makes) at every corner, and the difference is the agreement row.
+Each of the 200 fixed-seed draws is trimmed by the production procedure itself on codes that the model converts at typical, holds that code at the run's corner, takes the two-point fit, and converts a coherent sine of 2039 cycles in 4096 samples (497.8 kHz) spanning 0 to 1.2 V. The DNL comes from a noise-free ramp of 64 inputs an LSB. A draw whose code files the procedure refuses keeps the mid code and is counted. The model's boundary weight error at code 66, the code that the search at transition 512 alone finds and adc_dc holds, not the production code, is compared with the plate-step simulation of the extracted DAC (the one that dac_trim makes) at every corner, and the difference is the agreement row.
 
 Production trim
 ---------------
 
-The Cd2 code is found once, at typical, 1.8 V and 27 C, and held at every other condition. The tester converts two code files, at trim codes 48 and 80, each of twelve DC inputs straddling every MSB-segment transition (six on each side, 1.19 LSB apart, their phases interleaved between transitions). A part whose offset is more than a few LSB needs its inputs moved by that offset, which the model's tester takes from a two-point fit at code 48 before the search. ``python3 -m soatrim.trim pick FIRST SECOND --transition all`` reads both files, estimates the boundary weight error of each at every transition, and picks the code where the straight line through the two errors crosses zero, so a wrong sign or scale of the trim is found from the data. A code moves the boundary by about 0.06 LSB. The two-point fit follows at the chosen code.
+The Cd2 code is found once, at typical, 1.8 V and 27 C, and held at every other condition. The tester converts two code files, at trim codes 48 and 80, each of twelve DC inputs straddling every MSB-segment transition (six on each side, 1.19 LSB apart, their phases interleaved between transitions). A part whose offset is more than a few LSB needs its inputs moved by that offset, which the model's tester takes from a two-point fit at code 48 before the search. ``python3 -m soatrim.trim pick FIRST SECOND --transition all`` reads both files, estimates the boundary weight error of each at every transition, and picks the code where the straight line through the two errors crosses zero, so a wrong sign or scale of the trim is found from the data. Without ``--transition all`` the command reads transition 512 alone, which picks code 66 on the extracted DAC, where the boundary weight error at fast_hot misses 0.25 LSB. A code moves the boundary by about 0.06 LSB. The two-point fit follows at the chosen code.
 
 Where a code file also holds, at every transition, a ramp of 35 inputs 1/8 LSB apart from 2.75 LSB below the transition to 1.5 LSB above it (615 records with the reach inputs that lie farther out), the boundary weight error is 1 LSB less the mean width of code T-1 counted on the ramps. The transitions' inputs are offset from one another by fifteenths of a step, in an order that does not follow the codes, so the part's offset averages out. Where a ramp does not hold code T-1, or no input reads it, the error comes from a fit of two parallel lines to the codes around each transition, as for the twelve inputs at code 512 alone of the search on transistors (adc_trim). That fit reads about 0.09 LSB low on the drawn array, whose 1, 2 and 4 Cu plates carry wiring of their own and make the codes next to each transition 1.3 % wider than the segment's mean. The search on the extracted DAC's plate steps (dac_trim) uses the ramps and picks code 63.
 
@@ -474,7 +474,7 @@ The model figures come from the clean-clone CI run of commit b492917, with the m
 Power-up
 --------
 
-The macro needs no power-up sequence beyond holding RST_N low until the clock runs. Every code is right from the first frame after RST_N is released, while VCM and the top plates are still settling, because both arrays sample the same VCM and its error stays in common mode. VCM itself comes from a divider of 2.4 MOhm on VREF with 8.1 pF of decoupling, and with the arrays hanging on it while they track it needs tens of microseconds to come within 1 LSB of VREF/2.
+The macro needs no power-up sequence beyond holding RST_N low until the clock runs, as long as VIN does not rise ahead of VDDA, since the sampling gates' PMOS junctions would then conduct from VIN into VDDA. Every code is right from the first frame after RST_N is released, while VCM and the top plates are still settling, because both arrays sample the same VCM and its error stays in common mode. VCM itself comes from a divider of 2.4 MOhm on VREF with 8.1 pF of decoupling, and with the arrays hanging on it while they track it needs tens of microseconds to come within 1 LSB of VREF/2.
 
 The figures below are from ``make powerup`` on commit 1ff043f (``benches/powerup.py`` through ``signoff sim`` at each corner, the DAC and comparator extracted, trim code 67). They were not run again on the present DAC. VDDA, VDDD and VREF ramp from 0 V in 10 us with VIN following, no node is preset, RST_N is released 1.02 us after the supplies are up, and 96 frames follow. A node counts as settled once it stays within 1.25 mV of VREF/2, and a code as right once it equals a code of the run's last eight frames.
 
@@ -506,7 +506,7 @@ The figures below are from ``make powerup`` on commit 1ff043f (``benches/powerup
      - -300 mV
      - -237 mV
 
-A slower supply ramp shortens the settling time counted from supplies-up. An input that is present before the supplies come up was not simulated.
+A slower supply ramp shortens the settling time counted from supplies-up. The PMOS devices of the sampling gates have their n-wells on VDDA, so while VDDA is more than a diode drop below VIN their drain and source junctions are forward-biased and current flows from VIN into VDDA.
 
 Layout
 ------

@@ -35,7 +35,7 @@ While RST_N is low, and until the first frame starts, the controller holds the t
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/soatrim.toml` inside the clean-clone `bash .ci/run` of commit b492917 on four cores of this project's 8-core machine (see Whole CI run below). The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. Model rows come from the Python model, whose parameters the model bench takes from block simulations of the extracted blocks at the same corner. Residuals are after the production trim (code 66, found by adc_trim at typical and held by adc_dc at every corner) and the two-point fit, at inputs placed on fitted code centres, so they read whole codes. The held-code boundary step beside them gives the fraction.
+Every figure in this table comes from `signoff run signoff/soatrim.toml` inside the clean-clone `bash .ci/run` of commit b492917 on four cores of this project's 8-core machine (see Whole CI run below). The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. Model rows come from the Python model, whose parameters the model bench takes from block simulations of the extracted blocks at the same corner. Residuals are at trim code 66, which adc_trim's search of twelve inputs at code 512 alone finds at typical and adc_dc holds at every corner. That search is not the production procedure, which reads every MSB-segment transition and picks code 63 on the extracted DAC (dac_trim). At code 66 the boundary weight error at fast_hot is -0.282 LSB, outside the specification's 0.25 LSB. The residuals follow the two-point fit, at inputs placed on fitted code centres, so they read whole codes. The held-code boundary step beside them gives the fraction.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Every figure in this table comes from `signoff run signoff/soatrim.toml` inside 
 | logic_route_violations | 0 | 0 | | | logic_flow |
 | logic_power (printed, 13 MHz) | | 139.8 uW | | | logic_flow |
 
-The run of b492917 ended SIGNOFF PASS on signoff/sar_dac.toml and signoff/sar_comp.toml, and SIGNOFF OPEN on signoff/soatrim.toml, whose only failed row, the project row model_cal_dnl of the start-up calibration, is listed in `signoff/pending` with the model's DNL stretch row, which gates nothing (see `doc/failures.rst`). The production procedure counts code T-1 on a ramp of inputs 1/8 LSB apart at every MSB transition, so dac_trim, which builds its tester's codes from the extracted DAC's plate steps, picks code 63 at typical and leaves 0.010 LSB. The search on transistors (adc_trim) keeps its twelve inputs at code 512 and the line fit, and finds the held code 66. The model's ripple comes from a sweep that resolves the spikes (see the failure note on the model's ripple sweep).
+The run of b492917 ended SIGNOFF PASS on signoff/sar_dac.toml and signoff/sar_comp.toml, and SIGNOFF OPEN on signoff/soatrim.toml, whose only failed row, the project row model_cal_dnl of the start-up calibration, is listed in `signoff/pending` with the model's DNL stretch row, which gates nothing (see `doc/failures.rst`). The production procedure counts code T-1 on a ramp of inputs 1/8 LSB apart at every MSB transition. dac_trim builds its tester's codes from the extracted DAC's plate steps, and at its code 63 leaves 0.010 LSB at typical. The model's ripple comes from a sweep that resolves the spikes (see the failure note on the model's ripple sweep).
 
 ## Drawn blocks
 
@@ -103,7 +103,7 @@ Cp3 is the LSB node at full trim code, found from the simulated weights, less it
 
 ## Model
 
-`soatrim/model.py` converts with the charge equations of the split array and carries unit mismatch, the bridge, Cp3 and Cd2 with its trim bank, the sampling gates' tracking lag tau(VIN), kT/C on both top plates, the comparator's offset, noise and common-mode slope, the common-mode kick that each frame's sampled charge gives VCM, the supply ripple that each decision meets, and quantisation. The bench `benches/model.py` takes every parameter from block simulations of its own at the run's corner through the corner header and the extracted netlists, and prints each beside the figures: AC capacitances of the extracted array with its drivers (every plate's coupling to both nodes, the bridge, both node totals at every trim bit, VCM's decoupling and divider), the spread of 256 separate units drawn in one run by the kit's mismatch model with a fixed seed, the comparator's noise from .noise, its threshold from strobed ramps and its mismatch spread from 32 held preamps, the sampler's time constants at five inputs, and the front end's ripple sweep, 22 delays 1.25 ns apart with three more 0.25 ns apart at each spike, since the ripple moves a decision only within 1 to 2 ns of one of its edges. The noise of the clocked comparator is an estimate from .noise. Each of 200 fixed-seed draws is trimmed by the production procedure on codes that the model converts at typical, holds that code at the run's corner, takes the two-point fit and converts a coherent 497.8 kHz sine from 0 to 1.2 V. The model's boundary weight error at the held code 66 is set against the plate-step simulation of the extracted DAC, as dac_trim makes it. `doc/datasheet.rst` gives the equations and the sources of each term.
+`soatrim/model.py` converts with the charge equations of the split array and carries unit mismatch, the bridge, Cp3 and Cd2 with its trim bank, the sampling gates' tracking lag tau(VIN), kT/C on both top plates, the comparator's offset, noise and common-mode slope, the common-mode kick that each frame's sampled charge gives VCM, the supply ripple that each decision meets, and quantisation. The bench `benches/model.py` takes every parameter from block simulations of its own at the run's corner through the corner header and the extracted netlists, and prints each beside the figures: AC capacitances of the extracted array with its drivers (every plate's coupling to both nodes, the bridge, both node totals at every trim bit, VCM's decoupling and divider), the spread of 256 separate units drawn in one run by the kit's mismatch model with a fixed seed, the comparator's noise from .noise, its threshold from strobed ramps and its mismatch spread from 32 held preamps, the sampler's time constants at five inputs, and the front end's ripple sweep, 22 delays 1.25 ns apart with three more 0.25 ns apart at each spike, since the ripple moves a decision only within 1 to 2 ns of one of its edges. The noise of the clocked comparator is an estimate from .noise. Each of 200 fixed-seed draws is trimmed by the production procedure on codes that the model converts at typical, holds that code at the run's corner, takes the two-point fit and converts a coherent 497.8 kHz sine from 0 to 1.2 V. The model's boundary weight error at code 66, the code of the search at code 512 alone that adc_dc holds, not the production code, is set against the plate-step simulation of the extracted DAC, as dac_trim makes it. `doc/datasheet.rst` gives the equations and the sources of each term.
 
 The model also runs the start-up calibration on every draw at the run's corner (see Start-up calibration below). The P array carries the six-bit bank in place of as much of Cd2's fixed part, and the N replica, with a mismatch draw of its own, converts each residue on its plates 4 to 0 and its bank's fractional bits around the 16 LSB pedestal. Each measurement and null frame carries kT/C on both top plates, comparator noise at each decision, the offset and its common-mode slope, the VCM kick of the MSB plates that move at each change of quantity, and the ripple at each decision of the 14-period frame, so the eight frames of a group meet eight phases. The bench prints the calibrated SNDR and DNL, the DNL of both modes with and without the ripple, the trim codes found, the spread of the terms, the count of clipped measurements and the draws whose bank saturates.
 
@@ -201,7 +201,7 @@ On a fresh machine of the project's kind, from the repository root, the main job
 
     python3 -m pip install -r requirements.txt && make convert
 
-It runs the production trim search at typical (twelve inputs across the mid-scale transition at trim codes 48 and 80), picks the Cd2 code with the production procedure, then converts the two fit groups near 5 % and 95 % of the range and eight inputs at fitted code centres across the mid-scale transition with that code, and prints the residual after the two-point fit. Every conversion is a transistor-level run of the whole macro with the analog blocks from their schematics (`spice/*.spice`) and the controller through d_cosim, one frame from the tracking state, and the runs go side by side on every core, one ngspice thread each. Each conversion prints one line as its run ends, with the group it belongs to, its input, the trim code and the code. The code files are written to `build/convert/`. From a clean clone on this project's 8-core machine, with one other simulation running beside it (load average 3.8 at the start), `make convert` took 4 min 9 s of wall time and 29.6 CPU-minutes, and picked trim code 64 (run of commit 0e2b65b). On the schematics the boundary residual reads 1 LSB (code 511's centre converts to 512, in single frames and in one deck of eight frames alike), inside the specification's 1 LSB at typical, while sign-off judges the extracted DAC and comparator, where adc_dc reads 0 LSB.
+It runs a trim search at the mid-scale transition alone at typical (twelve inputs across it at trim codes 48 and 80), picks the Cd2 code where the line through the two boundary errors crosses zero, then converts the two fit groups near 5 % and 95 % of the range and eight inputs at fitted code centres across the mid-scale transition with that code, and prints the residual after the two-point fit. Every conversion is a transistor-level run of the whole macro with the analog blocks from their schematics (`spice/*.spice`) and the controller through d_cosim, one frame from the tracking state, and the runs go side by side on every core, one ngspice thread each. Each conversion prints one line as its run ends, with the group it belongs to, its input, the trim code and the code. The code files are written to `build/convert/`. From a clean clone on this project's 8-core machine, with one other simulation running beside it (load average 3.8 at the start), `make convert` took 4 min 9 s of wall time and 29.6 CPU-minutes, and picked trim code 64 (run of commit 0e2b65b). On the schematics the boundary residual reads 1 LSB (code 511's centre converts to 512, in single frames and in one deck of eight frames alike), inside the specification's 1 LSB at typical, while sign-off judges the extracted DAC and comparator, where adc_dc reads 0 LSB.
 
 The tests pass with
 
@@ -217,7 +217,7 @@ Three changes cut the converter's cost against commit 4d369db:
 
 - The comparator strobes only at the ten rising edges that decide a bit. Its clock passes a kit and2 cell and a clock buffer, and the controller's `cen` opens the gate from the fall before the MSB decision to the fall after the last one, so the three strobes of the tracking and floating periods are gone. Each strobe cost about 150 time points of a frame's 4100.
 - The converter decks run at `reltol=3e-4 chgtol=3e-14`, which stops the truncation test from chasing the charge of light internal nodes.
-- The production trim search runs once, in its own bench (adc_trim) at typical, and adc_dc holds its code (`TYPICAL_TRIM_CODE` in `soatrim/dc.py`) at every corner instead of repeating the typical search in each run. The project row `trim_code_held` fails if the search finds another code.
+- The trim search at the mid-scale transition alone runs once, in its own bench (adc_trim) at typical, and adc_dc holds its code (`TYPICAL_TRIM_CODE` in `soatrim/dc.py`) at every corner instead of repeating the typical search in each run. The project row `trim_code_held` fails if the search finds another code.
 
 The CPU seconds of one deck vary by up to a fifth with the state of this shared machine, so settings were compared by Newton iterations and time points, which do not vary. The first table is from a 2.6 us deck (two conversions of adc_trim's first plan at typical, DAC and comparator extracted), with the top-plate difference read 1 ns before each of its 20 decisions and set against the same deck at reltol=1e-4.
 
