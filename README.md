@@ -296,6 +296,8 @@ The clean-clone `bash .ci/run` of commit b492917 and that of the landed commit f
 
 The run of b492917 costs 515 CPU-s (1.8 %) more than the landed one. dac_trim reads four more trim codes in the bank's run at each corner, and at the code that it finds on the drawn array, 63 rather than the mid code 64, it runs that code's plate steps as a deck of its own, at the run's corner and at typical, in signoff/soatrim.toml and in signoff/sar_dac.toml alike. Between the two columns the CPU seconds of an unchanged bench differ by up to a fifth with the state of the machine (comp_delay, sample_tau). About half the run is adc_ripple's eight conversions at each of five settings in seven runs, which the plan's four ripple delays, the specification's eight codes and the locked corners and draws fix. The whole run takes 8.1 CPU-hours, so on four cores it already ends after 140 minutes, past CI's 120, and on two cores it would take at least four hours. The cut to 60 % of the landed run that the plan asks for is not reached (`ci-cpu` in `signoff/pending`).
 
+The clean-clone `bash .ci/run` of commit 059704b, which differs from b492917 only in its documents, `signoff/pending` and a refactor of the layout script that draws the same GDS, ran at 21:54 UTC on 2026-12-21 on a later 8-core machine with all eight cores and nothing else running, with a copy of shared/ beside it, an empty HOME and CI=true. It passed (exit 0) with the same verdicts and figures as the run of b492917, in 7578.2 + 139.6 = 7718 CPU-s (the script's `times`) and 24 min 24 s of wall time. That is a quarter of the CPU seconds of the same work above, so a CPU time is compared only with one measured beside it on the same machine.
+
 ## Documents
 
 `doc/datasheet.rst` is the macro's reference manual: pins, frame timing, electrical characteristics at each corner, the model, the production trim and its file format, power-up and layout. Its plots are made by `make datasheet-plots`, which runs its own benches (`signoff/datasheet/soatrim_datasheet.toml`) through `signoff sim` and takes about 14 CPU-minutes. `doc/design_review.rst` holds the design review's findings with their fixes and the runs that cover them, and `doc/failures.rst` the design failures met on the way.
