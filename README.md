@@ -35,7 +35,7 @@ While RST_N is low, and until the first frame starts, the controller holds the t
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/soatrim.toml` inside the clean-clone `bash .ci/run` of commit b492917 on four cores of this project's 8-core machine (see Whole CI run below). The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. Model rows come from the Python model, whose parameters the model bench takes from block simulations of the extracted blocks at the same corner. Residuals are at trim code 66, which adc_trim's search of twelve inputs at code 512 alone finds at typical and adc_dc holds at every corner. That search is not the production procedure, which reads every MSB-segment transition and picks code 63 on the extracted DAC (dac_trim). At code 66 the boundary weight error at fast_hot is -0.282 LSB, outside the specification's 0.25 LSB. The residuals follow the two-point fit, at inputs placed on fitted code centres, so they read whole codes. The held-code boundary step beside them gives the fraction.
+Every figure in this table comes from `signoff run signoff/soatrim.toml` inside the clean-clone `bash .ci/run` of commit b492917 on four cores of this project's 8-core machine (see Whole CI run below). The DAC and the comparator are simulated from their extracted layouts (capacitance only), and the sampling gates, the plate drivers and the kit cells from their schematics. Model rows come from the Python model, whose parameters the model bench takes from block simulations of the extracted blocks at the same corner. Residuals are at trim code 66, which adc_trim's search of twelve inputs at code 512 alone finds at typical and adc_dc holds at every corner. That search is not the production procedure, which reads every MSB-segment transition and picks code 63 on the extracted DAC (dac_trim). At code 66 the boundary weight error at fast_hot is -0.282 LSB in the model bench's plate-step simulation of the extracted DAC in the same run, outside the specification's 0.25 LSB. The residuals follow the two-point fit, at inputs placed on fitted code centres, so they read whole codes. The held-code boundary step beside them gives the fraction.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
